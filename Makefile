@@ -1,0 +1,76 @@
+# auchold build
+
+CELLS := bias_gen comparator quench_latch switch_driver anode_switches ls_up ls_down
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists logic logic-test measure-test sim test crossings clean
+.DELETE_ON_ERROR:
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell, with its top level as a .subckt
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	tclsh scripts/check_netlist.tcl $@ build/xschem/$*.log
+
+# Synthesise the hold-off logic and convert it to kit cell instances
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.02
+
+logic: build/logic/holdoff_logic.spice
+
+build/logic/holdoff_logic.v: rtl/holdoff_logic.sv scripts/synth.tcl
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c scripts/synth.tcl
+
+build/logic/holdoff_logic.json: build/logic/holdoff_logic.v
+
+build/logic/holdoff_logic.spice: build/logic/holdoff_logic.json scripts/logic_spice.tcl
+	tclsh scripts/logic_spice.tcl
+
+# Run the logic testbench on the RTL and on the synthesised netlist
+build/logic/holdoff_logic_rtl.vvp: rtl/holdoff_logic.sv tests/logic/holdoff_logic_tb.sv
+	@mkdir -p build/logic
+	$(IVERILOG) -o $@ $(KIT_MODELS) $^ > build/logic/iverilog_rtl.log 2>&1 || (cat build/logic/iverilog_rtl.log; false)
+
+build/logic/holdoff_logic_gates.vvp: build/logic/holdoff_logic.v tests/logic/holdoff_logic_tb.sv
+	$(IVERILOG) -o $@ $(KIT_MODELS) $^ > build/logic/iverilog_gates.log 2>&1 || (cat build/logic/iverilog_gates.log; false)
+
+logic-test: build/logic/holdoff_logic_rtl.vvp build/logic/holdoff_logic_gates.vvp
+	@echo "logic-test: RTL"
+	vvp -n build/logic/holdoff_logic_rtl.vvp
+	@echo "logic-test: synthesised netlist"
+	vvp -n build/logic/holdoff_logic_gates.vvp
+
+# Test the bench measurements on signals with known answers
+measure-test:
+	tclsh tests/run.tcl
+
+# Run the channel at typical and print its hold-offs per code
+sim: all
+	signoff sim signoff/auchold.toml channel --corner tt --samples 0 --out build/sim
+	@grep -h "^photon" build/sim/spec/channel/tt/post.log
+
+# Build everything, test it, and sign it off
+test: all measure-test logic-test
+	signoff run signoff/auchold.toml
+
+# Run the block benches once at each crossing, outside CI
+CROSSINGS := ss_hot_low ff_hot_low fs_cold_high sf_cold_low ss_low_passives ff_high_passives
+CROSSING_BENCHES := bias_gen comparator startup quench_latch anode_switches level_shifters frontend
+
+crossings: all
+	@for corner in $(CROSSINGS); do \
+	  echo "crossings: $$corner"; \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings/$$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of auchold was read against the specification before any circuit was drawn. Each finding below was a concrete case worked through the plan, and the plan was changed as given. A second reading of the plan, also without simulation, added the cases S1 to S3. No limit of the specification was eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - A one-period reset raced the comparator's recovery at ss_cold and T = 4 ns. The comparator came back after rel_hv had fallen, so the reset-dominant latch set again with no photon and the channel looped.
+     - serious
+     - The quench latch has an arm flag, set while cmp is low and q is clear, and q is set by cmp only while armed. The comparator's first stage is clamped.
+     - channel bench at every corner (failed_cycles counts a re-trigger), including one photon right after each code's last reset
+   * - R2
+     - A photon inside the reset window at T = 20 ns met a reset switch held on for the whole period, and a latch that ignored cmp until rel_hv fell. The quench came up to 19 ns late and about 70 pC flowed.
+     - serious
+     - The reset switch turns off on the arm flag delayed by about 1.5 ns. An armed cmp sets q at once, and the break-before-make drops the reset gate first.
+     - frontend bench photons right after the reset and as the falling anode passes 1 V, at T = 4 and 20 ns (rows quench and quench_in_reset)
+   * - R3
+     - The reset budget assumed too little capacitance and a switch in its linear region. At ss, 3.0 V, 85 C the reset path came to 6.3 ns against 5 ns.
+     - serious
+     - The reset NMOS is at most 100 ohm at ss, 3.0 V, 85 C (77 ohm drawn), and the budget was rewritten.
+     - frontend reset_time_ns at every corner, and the frontend bench at the ss, 3.0 V, 85 C crossing (row quench_in_reset_hot runs the bench there)
+   * - R4
+     - The power-down bench had stopped the clock, but clk runs freely. The synchroniser flops and the clock gate then draw about 25 uA at ff_hot.
+     - serious
+     - pd gates clk at the macro input with a kit and2. The power-down bench runs the clock at 4 ns.
+     - powerdown bench at ff_hot with the clock running (row pd_current)
+   * - R5
+     - In power-down the comparator's first-stage output and tail floated, so its output inverter could conduct or fight the clamp.
+     - serious
+     - pd pulls the first-stage output to vss and the second-stage output to vdda, and every internal node has a power-down level.
+     - powerdown bench, which lists every node between 20% and 80% of its supply (row powerdown_levels, at every corner)
+   * - R6
+     - A fixed wake-up count cannot serve both clock periods. Sixteen periods take 425 ns at T = 20 ns.
+     - serious (stretch row)
+     - bias_gen gives a ready flag, shifted down and synchronised. The wake-up hold-off ends on the first gated edge with at least 2 periods counted and ready high.
+     - wakeup bench at T = 4 and 20 ns (rows wakeup_time and wakeup_spurious)
+   * - R7
+     - ls_up at fs, -40 C, 3.6 V and 1.62 V needs about 2.4 times the pull-down ratio of ss_cold, and no corner ran it. A shifter stuck there leaves the channel quenched.
+     - serious
+     - ls_up is sized at that point, and the crossing list carries fs and sf.
+     - make crossings (block benches and the frontend bench at the six crossings), recorded in the crossing record
+   * - R8
+     - A photon 20 to 100 ps before the synchroniser's sampling edge is counted one period later on transistors than in a model that samples exactly at the edge.
+     - serious
+     - The model bench places its photons at least 1 ns from the sampling instant measured on the transistors.
+     - model bench at every corner, which is not built yet (listed as pending)
+   * - R9
+     - The channel run had been budgeted at 3.6 us but placed 10 photons a code, and the model bench repeated codes 30 and 63 on transistors, so CI would pass 30 minutes.
+     - minor
+     - 8 photons a code (6 spread, 2 at the edge) plus one right after a reset, one channel run of 4.2 us, and one photon a code on transistors in the model bench.
+     - channel bench run time (11.5 min at ss_cold on one core) and the CI wall time, both recorded in the README
+   * - R10
+     - The quench budget assumed typical bias current. At ss_cold the constant-gm current is about 0.6 times typical.
+     - minor
+     - The comparator is budgeted at the ss_cold current (150 uA at typical).
+     - frontend quench_delay_ns under mismatch at every corner (row quench_mismatch)
+   * - S1
+     - At T = 20 ns a photon 10 ns into rel_hv sets q and clears the arm flag, and rel_hv, still high, clears q again at once. The reset switch then turns on into the avalanche.
+     - serious
+     - rel_hv clears q only until the arm flag first sets within that pulse, and is then ignored until it falls (the release lockout in quench_latch).
+     - frontend photon 10 ns into a 20 ns release (row release_lockout, at every corner)
+   * - S2
+     - An avalanche during the reset, with the reset switch at 100 ohm and vth at 0.5 V, holds the anode at 0.57 V. cmp never falls, the arm flag never sets, and the channel stays unarmed and blind for about 0.5 us.
+     - serious
+     - vth is 5/21 of vdda (0.71 V at 3.0 V, 0.85 V at 3.6 V), above the 0.56 V that the reset switch holds under a 250 ohm avalanche at ss, 3.0 V, 85 C. The reset switch stays on until the arm flag has set, whatever rel_hv does.
+     - frontend photons as the falling anode passes 1 V (rows quench_in_reset at every corner and quench_in_reset_hot at ss, 3.0 V, 85 C), and the avalanche figure of the anode switches' block bench
+   * - S3
+     - The current rows simulate the synthesised logic, while the routed logic that ships can carry clock-tree, port and hold buffers. A few more cells would use up the power-down and armed margins unseen.
+     - serious
+     - Once the flow runs, its routed netlist is written out and its transistor view replaces the synthesised one in the channel, armed, powerdown and wakeup benches.
+     - not built yet (listed as pending under logic_flow)

@@ -1,0 +1,157 @@
+# Channel bench figures
+
+source [file join [file dirname [info script]] waveform.tcl]
+
+namespace eval channel {
+    # A gate counts as on beyond 1 V of gate drive.
+    variable gate_on 1.0
+}
+
+# Hold-off tolerance: the least t with every d in [L - t, L + T + t] for one L.
+proc channel::excess {deviations period} {
+    set spread [expr {[tcl::mathfunc::max {*}$deviations] - [tcl::mathfunc::min {*}$deviations]}]
+    return [expr {max(0.0, ($spread - $period) / 2.0)}]
+}
+
+# Latency: the L that centres every d in [L, L + T].
+proc channel::latency {deviations period} {
+    set high [tcl::mathfunc::max {*}$deviations]
+    set low [tcl::mathfunc::min {*}$deviations]
+    return [expr {($high + $low - $period) / 2.0}]
+}
+
+# Clock period: the median interval between rising edges.
+proc channel::period {times clock level} {
+    set edges [waveform::crossings $times $clock $level rise]
+    if {[llength $edges] < 3} {
+        error "channel: the clock has fewer than three rising edges"
+    }
+    set intervals {}
+    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+        lappend intervals [expr {$later - $earlier}]
+    }
+    set intervals [lsort -real $intervals]
+    return [lindex $intervals [expr {[llength $intervals] / 2}]]
+}
+
+# Check one gate overlap: both switch gates on at one sample.
+proc channel::overlap {times quench reset vdda from to} {
+    variable gate_on
+    set first [waveform::index_after $times $from]
+    set last [waveform::index_after $times $to]
+    for {set i $first} {$i < $last} {incr i} {
+        if {$vdda - [lindex $quench $i] > $gate_on && [lindex $reset $i] > $gate_on} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Judge every photon of a table and return the figures as a dict.
+proc channel::analyse {table {report stdout}} {
+    foreach name {time photon anode vth quench_n reset_g det arm code vdda vddd clk} {
+        set $name [waveform::column $table $name]
+    }
+    set supply [lindex $vdda end]
+    set logic [lindex $vddd end]
+    set period [period $time $clk [expr {$logic / 2}]]
+    set difference {}
+    foreach a $anode v $vth {
+        lappend difference [expr {$a - $v}]
+    }
+
+    set photons [waveform::crossings $time $photon 0.5 rise]
+    if {[llength $photons] == 0} {
+        error "channel: the table holds no photon"
+    }
+    set failed 0
+    set deviations {}
+    set holdoffs [dict create]
+    set ends [lrange $photons 1 end]
+    lappend ends [lindex $time end]
+    set index 0
+    foreach start $photons end $ends {
+        incr index
+        set setting [expr {round([waveform::value_at $time $code $start])}]
+        if {$setting < 0 || $setting > 63} {
+            error "channel: photon $index sees code $setting"
+        }
+        set steps [expr {$setting == 0 ? 64 : $setting}]
+        set faults {}
+
+        # Quench and hold-off
+        set rise [waveform::next_crossing $time $difference 0 rise $start $end]
+        set fall [expr {$rise eq "" ? "" : [waveform::next_crossing $time $difference 0 fall $rise $end]}]
+        if {$rise eq "" || $fall eq ""} {
+            lappend faults "no hold-off"
+        }
+        if {[waveform::extreme max $time $anode $start $end] < $supply - 0.1} {
+            lappend faults "anode short of vdda - 0.1 V"
+        }
+
+        # Detection pulse
+        set pulses [llength [waveform::crossings $time $det [expr {$logic / 2}] rise $start $end]]
+        if {$pulses != 1} {
+            lappend faults "det pulsed $pulses times"
+        }
+
+        # Break before make
+        if {[overlap $time $quench_n $reset_g $supply $start $end]} {
+            lappend faults "quench and reset gates on together"
+        }
+
+        # Re-arm before the next photon
+        set check [expr {$end - 10e-12}]
+        if {[waveform::value_at $time $anode $check] > 0.05 || [waveform::value_at $time $arm $check] < $supply / 2} {
+            lappend faults "not re-armed below 50 mV"
+        }
+
+        set line [format "photon %d at %.3f ns, code %d" $index [expr {$start * 1e9}] $setting]
+        if {$rise ne "" && $fall ne ""} {
+            set holdoff [expr {$fall - $rise}]
+            set deviation [expr {$holdoff - $steps * $period}]
+            lappend deviations $deviation
+            dict lappend holdoffs $setting $holdoff
+            append line [format ": hold-off %.3f ns, d %.3f ns" [expr {$holdoff * 1e9}] [expr {$deviation * 1e9}]]
+        }
+        if {[llength $faults]} {
+            incr failed
+            append line ", failed ([join $faults {, }])"
+        }
+        puts $report $line
+    }
+    if {[llength $deviations] == 0} {
+        error "channel: no photon gave a hold-off"
+    }
+    set figures [dict create failed_cycles $failed photons [llength $photons] period_ns [expr {$period * 1e9}] \
+        holdoff_excess_ns [expr {[excess $deviations $period] * 1e9}] latency_ns [expr {[latency $deviations $period] * 1e9}]]
+    foreach code [lsort -integer [dict keys $holdoffs]] {
+        set values [dict get $holdoffs $code]
+        dict set figures holdoff_c${code}_min_ns [expr {[tcl::mathfunc::min {*}$values] * 1e9}]
+        dict set figures holdoff_c${code}_max_ns [expr {[tcl::mathfunc::max {*}$values] * 1e9}]
+    }
+    return $figures
+}
+
+# Print the figures of a bench run, from $SIGNOFF_DIR or a path.
+proc channel::main {argv} {
+    if {[llength $argv]} {
+        set path [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) channel.dat]
+    } else {
+        error "channel: give a table or set SIGNOFF_DIR"
+    }
+    puts "channel: reading $path"
+    set figures [analyse [waveform::read $path]]
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {channel::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
