@@ -55,7 +55,7 @@ measure-test:
 # Run the channel at typical and print its hold-offs per code
 sim: all
 	signoff sim signoff/auchold.toml channel --corner tt --samples 0 --out build/sim
-	@grep -h "^photon" build/sim/spec/channel/tt/post.log
+	@grep -h "^photon" build/sim/spec/channel/tt/command.log
 
 # Build everything, test it, and sign it off
 test: all measure-test logic-test

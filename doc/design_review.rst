@@ -55,8 +55,8 @@ The plan of auchold was read against the specification before any circuit was dr
    * - R9
      - The channel run had been budgeted at 3.6 us but placed 10 photons a code, and the model bench repeated codes 30 and 63 on transistors, so CI would pass 30 minutes.
      - minor
-     - 8 photons a code (6 spread, 2 at the edge) plus one right after a reset, one channel run of 4.2 us, and one photon a code on transistors in the model bench.
-     - channel bench run time (11.5 min at ss_cold on one core) and the CI wall time, both recorded in the README
+     - 8 photons a code (6 spread, 2 at the edge) plus one right after a reset, and one photon a code on transistors in the model bench. One transient of all three codes (4.2 us) took 11.5 min at ss_cold with signoff sim alone and 13.2 min inside the whole signoff run of make test at commit 78f0562, so the channel bench now runs the three codes as three ngspice processes of one thread each.
+     - channel bench run times and the CI wall time, recorded in the README
    * - R10
      - The quench budget assumed typical bias current. At ss_cold the constant-gm current is about 0.6 times typical.
      - minor

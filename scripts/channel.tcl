@@ -47,8 +47,8 @@ proc channel::overlap {times quench reset vdda from to} {
     return 0
 }
 
-# Judge every photon of a table and return the figures as a dict.
-proc channel::analyse {table {report stdout}} {
+# Judge every photon of a table: failed cycles, hold-off deviations and hold-offs by code.
+proc channel::judge {table {report stdout}} {
     foreach name {time photon anode vth quench_n reset_g det arm code vdda vddd clk} {
         set $name [waveform::column $table $name]
     }
@@ -120,10 +120,31 @@ proc channel::analyse {table {report stdout}} {
         }
         puts $report $line
     }
+    return [dict create failed $failed photons [llength $photons] period $period deviations $deviations holdoffs $holdoffs]
+}
+
+# Combine judged tables into the bench figures. Every table must have the same clock period.
+proc channel::figures {judged} {
+    set failed 0
+    set photons 0
+    set deviations {}
+    set holdoffs [dict create]
+    set period [dict get [lindex $judged 0] period]
+    foreach part $judged {
+        if {abs([dict get $part period] - $period) > 1e-12} {
+            error "channel: the tables have clock periods of [dict get $part period] and $period s"
+        }
+        incr failed [dict get $part failed]
+        incr photons [dict get $part photons]
+        lappend deviations {*}[dict get $part deviations]
+        dict for {code values} [dict get $part holdoffs] {
+            dict lappend holdoffs $code {*}$values
+        }
+    }
     if {[llength $deviations] == 0} {
         error "channel: no photon gave a hold-off"
     }
-    set figures [dict create failed_cycles $failed photons [llength $photons] period_ns [expr {$period * 1e9}] \
+    set figures [dict create failed_cycles $failed photons $photons period_ns [expr {$period * 1e9}] \
         holdoff_excess_ns [expr {[excess $deviations $period] * 1e9}] latency_ns [expr {[latency $deviations $period] * 1e9}]]
     foreach code [lsort -integer [dict keys $holdoffs]] {
         set values [dict get $holdoffs $code]
@@ -133,18 +154,22 @@ proc channel::analyse {table {report stdout}} {
     return $figures
 }
 
-# Print the figures of a bench run, from $SIGNOFF_DIR or a path.
+# Judge one table and return its figures.
+proc channel::analyse {table {report stdout}} {
+    return [figures [list [judge $table $report]]]
+}
+
+# Print the figures of the tables given.
 proc channel::main {argv} {
-    if {[llength $argv]} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) channel.dat]
-    } else {
-        error "channel: give a table or set SIGNOFF_DIR"
+    if {[llength $argv] == 0} {
+        error "channel: give one or more tables"
     }
-    puts "channel: reading $path"
-    set figures [analyse [waveform::read $path]]
-    dict for {name value} $figures {
+    set judged {}
+    foreach path $argv {
+        puts "channel: reading $path"
+        lappend judged [judge [waveform::read $path]]
+    }
+    dict for {name value} [figures $judged] {
         puts [format "%s = %.6g" $name $value]
     }
 }

@@ -89,6 +89,19 @@ test analyse-unarmed "a channel that does not re-arm fails the cycle" -body {
     figure [channel::analyse [channel_table $good unarmed 20e-9] $quiet] failed_cycles
 } -result 1.0000
 
+test combine-tables "two tables combine to the excess of their union, in either order" -body {
+    set first [channel::judge [channel_table {{20e-9 32e-9}}] $quiet]
+    set second [channel::judge [channel_table {{100e-9 118e-9}}] $quiet]
+    list [figure [channel::figures [list $first $second]] holdoff_excess_ns] \
+        [figure [channel::figures [list $second $first]] holdoff_excess_ns] \
+        [figure [channel::figures [list $first $second]] photons]
+} -result {1.0000 1.0000 2.0000}
+test combine-periods "tables with different clock periods fail" -body {
+    set first [channel::judge [channel_table {{20e-9 32e-9}}] $quiet]
+    dict set first period 20e-9
+    channel::figures [list $first [channel::judge [channel_table {{60.7e-9 74e-9}}] $quiet]]
+} -returnCodes error -match glob -result {*clock periods*}
+
 test read-missing "a missing table fails" -body {
     waveform::read [file join $cases no_such_table.dat]
 } -returnCodes error -match glob -result {*does not exist}
