@@ -49,7 +49,7 @@ Hold pd high while the supplies come up. pd stops the clock at the macro input, 
 
 ## Results
 
-The figures below come from `make test` on 2026-12-23 at commit 78f0562 (signoff 1.6c, `signoff run signoff/auchold.toml`), whose signoff run took 16 min 15 s of wall time on 8 cores. Every figure is from the schematics with estimated wire loads, because no block is drawn yet. The typical column is tt, 3.3 V, 1.80 V, 27 C. The worst column is the worst over tt, ss_cold and ff_hot, and under mismatch over 30 or 20 seeded samples at each of them.
+The figures below come from the CI run of `.ci/run` in a fresh clone at commit a4b7030 on 2026-12-24 (signoff 1.6c, `signoff run signoff/auchold.toml` inside `make test`). The whole CI run took 15 min 23 s of wall time on 8 cores, of which the signoff run's specification check took 15 min 19 s. Every figure is from the schematics with estimated wire loads, because no block is drawn yet. The typical column is tt, 3.3 V, 1.80 V, 27 C. The worst column is the worst over tt, ss_cold and ff_hot, and under mismatch over 30 or 20 seeded samples at each of them.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ The figures below come from `make test` on 2026-12-23 at commit 78f0562 (signoff
 | Photons inside the reset window at ss, 3.0 V, 85 C (own row) | 0 | | 0 | met |
 | Nodes between 20% and 80% of their supply in power-down (own row) | 0 | 0 | 0 | met |
 
-In the same run the latency L was 8.9 ns at tt, 10.3 ns at ss_cold and 8.5 ns at ff_hot, and at tt the hold-offs were 13.0 to 16.8 ns at code 1, 129.0 to 132.8 ns at code 30 and 261.0 to 264.8 ns at code 63. The armed current splits into 113 uA from vdda and 23 uA from vddd. The channel bench is the longest run, and took 11.5 min on one core at ss_cold when it was timed alone. The block benches also ran once at the crossings of the specification's ranges, recorded in doc/crossings.rst.
+In the same run the latency L was 8.9 ns at tt, 10.3 ns at ss_cold and 8.5 ns at ff_hot, and at tt the hold-offs were 13.0 to 16.8 ns at code 1, 129.0 to 132.8 ns at code 30 and 261.0 to 264.8 ns at code 63. The armed current splits into 113 uA from vdda and 23 uA from vddd. The channel bench runs its three codes as three ngspice processes of one thread each, and the longest of them (code 63 at ss_cold) took 10 min 12 s in that run. The block benches also ran once at the crossings of the specification's ranges, recorded in doc/crossings.rst.
 
 The sign-off verdict is SIGNOFF OPEN. Every item that is not met or not built yet stands in signoff/pending with its reason, and CI prints that list.
 
