@@ -50,14 +50,15 @@ binside inside_reset 0 v = v(inside_window) * 0.25 * (1 + tanh((1.0 - v(anode)) 
 bphoton photon 0 v = v(plain) + v(after_reset) + v(inside_reset)
 
 .control
-save v(photon) v(anode) v(xdut.vth) v(xdut.cmp) v(xdut.quench_n) v(xdut.q) v(rel) v(det_in) v(vdda) v(vddd)
+save v(photon) v(anode) v(xdut.vth) v(xdut.cmp) v(xdut.quench_n) v(xdut.reset_g) v(xdut.q) v(rel) v(det_in) v(vdda) v(vddd)
 tran 50p 600n
 let vth = v(xdut.vth)
 let cmp = v(xdut.cmp)
 let quench_n = v(xdut.quench_n)
+let reset_g = v(xdut.reset_g)
 let q = v(xdut.q)
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.dat photon anode vth cmp quench_n q rel det_in vdda vddd
+wrdata frontend.dat photon anode vth cmp quench_n reset_g q rel det_in vdda vddd
 .endc
 .end

@@ -5,6 +5,10 @@ source [file join [file dirname [info script]] waveform.tcl]
 namespace eval frontend {
     # Events are looked for this long after their cause.
     variable window 20e-9
+    # The anode counts as reset within this band about ground.
+    variable band 0.05
+    # A switch gate counts as on beyond 1 V of gate drive.
+    variable gate_on 1.0
 }
 
 # Time from a photon to its quench, and whether q held until the next release.
@@ -57,41 +61,71 @@ proc frontend::photon {table start releases} {
     return $result
 }
 
-# Reset and release times of one release, or an empty dict where no quench preceded it.
+# Reset, gate gap and release times of one release, or an empty dict where no quench preceded it.
+# The reset ends once the anode has entered the band of 50 mV about ground and stays there until the
+# next photon, so an undershoot after the reset gate falls counts too.
 proc frontend::release {table start photons} {
     variable window
-    foreach name {time anode det_in vddd} {
+    variable band
+    variable gate_on
+    foreach name {time anode quench_n reset_g det_in vdda vddd} {
         set $name [waveform::column $table $name]
     }
     set result [dict create]
-    set end [expr {$start + $window}]
-    if {[waveform::value_at $time $anode $start] < 0.05} {
+    if {[waveform::value_at $time $anode $start] < $band} {
         return $result
     }
-    set reset [waveform::next_crossing $time $anode 0.05 fall $start $end]
-    set interrupted 0
-    foreach photon $photons {
-        if {$photon > $start && ($reset eq "" || $photon < $reset)} {
-            set interrupted 1
+    set supply [lindex $vdda end]
+
+    # Settle into the band, up to the next photon
+    set stop [lindex $time end]
+    foreach photon [lsort -real $photons] {
+        if {$photon > $start} {
+            set stop $photon
+            break
         }
     }
-    if {!$interrupted} {
-        dict set result reset [expr {$reset eq "" ? $window : $reset - $start}]
+    set entry [waveform::next_crossing $time $anode $band fall $start $stop]
+    if {$entry ne ""} {
+        set settled $entry
+        set first [waveform::index_after $time $entry]
+        set last [expr {[waveform::index_after $time $stop] - 1}]
+        for {set i $first} {$i <= $last} {incr i} {
+            if {abs([lindex $anode $i]) > $band} {
+                set settled ""
+                if {$i < $last} {
+                    set level [expr {[lindex $anode $i] > 0 ? $band : -$band}]
+                    set settled [waveform::next_crossing $time $anode $level either [lindex $time $i] $stop]
+                }
+            }
+        }
+        dict set result reset [expr {$settled eq "" ? $window : $settled - $start}]
+        dict set result undershoot [expr {max(0.0, -[waveform::extreme min $time $anode $entry $stop])}]
+    } elseif {$stop == [lindex $time end] || $stop - $start >= $window} {
+        dict set result reset $window
     }
+
+    # Break before make: quench gate off to reset gate on, each at 1 V of drive
+    set off [waveform::next_crossing $time $quench_n [expr {$supply - $gate_on}] rise $start [expr {$start + $window}]]
+    set on [waveform::next_crossing $time $reset_g $gate_on rise $start [expr {$start + $window}]]
+    if {$off ne "" && $on ne ""} {
+        dict set result gap [expr {$on - $off}]
+    }
+
     set level [expr {[lindex $vddd end] / 2}]
     if {[waveform::value_at $time $det_in $start] > $level} {
-        set fall [waveform::next_crossing $time $det_in $level fall $start $end]
+        set fall [waveform::next_crossing $time $det_in $level fall $start [expr {$start + $window}]]
         dict set result release [expr {$fall eq "" ? $window : $fall - $start}]
     }
     return $result
 }
 
-# Worst of a list, failing where the list is empty.
-proc frontend::worst {name values} {
+# Worst of a list (the largest, or the least for min), failing where the list is empty.
+proc frontend::worst {name values {kind max}} {
     if {[llength $values] == 0} {
         error "frontend: no event gave $name"
     }
-    return [tcl::mathfunc::max {*}$values]
+    return [tcl::mathfunc::$kind {*}$values]
 }
 
 # Judge a whole table and return the figures as a dict.
@@ -129,6 +163,8 @@ proc frontend::analyse {table {report stdout}} {
         puts $report $line
     }
     set reset {}
+    set undershoot {}
+    set gap {}
     set release {}
     foreach start $releases {
         set result [release $table $start $photons]
@@ -136,6 +172,14 @@ proc frontend::analyse {table {report stdout}} {
         if {[dict exists $result reset]} {
             lappend reset [dict get $result reset]
             append line [format ", reset %.3f ns" [expr {[dict get $result reset] * 1e9}]]
+        }
+        if {[dict exists $result undershoot]} {
+            lappend undershoot [dict get $result undershoot]
+            append line [format ", undershoot %.1f mV" [expr {[dict get $result undershoot] * 1e3}]]
+        }
+        if {[dict exists $result gap]} {
+            lappend gap [dict get $result gap]
+            append line [format ", gate gap %.3f ns" [expr {[dict get $result gap] * 1e9}]]
         }
         if {[dict exists $result release]} {
             lappend release [dict get $result release]
@@ -147,6 +191,8 @@ proc frontend::analyse {table {report stdout}} {
         quench_delay_ns [expr {[worst quench $quench] * 1e9}] \
         onset_to_cmp_ns [expr {[worst onset $onset] * 1e9}] \
         reset_time_ns [expr {[worst reset $reset] * 1e9}] \
+        undershoot_mv [expr {[worst undershoot $undershoot] * 1e3}] \
+        break_before_make_ns [expr {[worst gap $gap min] * 1e9}] \
         release_ns [expr {[worst release $release] * 1e9}] \
         missed_quenches $missed early_releases $early]
 }
