@@ -96,10 +96,10 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2160 0 0 0 {name=M9 W=4 L=0.5 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 4/0.5, raises the quench_n threshold for break-before-make} 2080 50 0 0 0.2 0.2 {}
+T {W/L 4/0.5, reset enable waits for the quench gate} 2080 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2180 30 0 1 {name=l37 lab=reset_n}
 C {lab_pin.sym} 2180 -30 0 1 {name=l38 lab=vdda}
-C {lab_pin.sym} 2140 0 0 0 {name=l39 lab=quench_n}
+C {lab_pin.sym} 2140 0 0 0 {name=l39 lab=quench_off}
 C {lab_pin.sym} 2180 0 0 1 {name=l40 lab=vdda}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2520 0 0 0 {name=M10 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -126,7 +126,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {W/L 4/0.5, stack of three} 2080 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2180 230 0 1 {name=l49 lab=reset_n}
 C {lab_pin.sym} 2180 290 0 1 {name=l50 lab=reset_down1}
-C {lab_pin.sym} 2140 260 0 0 {name=l51 lab=quench_n}
+C {lab_pin.sym} 2140 260 0 0 {name=l51 lab=quench_off}
 C {lab_pin.sym} 2180 260 0 1 {name=l52 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2160 520 0 0 {name=M13 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -294,3 +294,46 @@ T {quench enable, quench_on = !(q_n | reset_g)} 3520 -260 0 0 0.3 0.3 {}
 T {quench gate driver} 4600 -260 0 0 0.3 0.3 {}
 T {keeper gate driver} 4960 -260 0 0 0.3 0.3 {}
 T {wire loads} -80 1040 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5320 0 0 0 {name=M25 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {W/L 2/0.5, strong pull-up raises the threshold} 5240 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5340 -30 0 1 {name=l140 lab=vdda}
+C {lab_pin.sym} 5340 30 0 1 {name=l141 lab=quench_off_b}
+C {lab_pin.sym} 5300 0 0 0 {name=l142 lab=quench_n}
+C {lab_pin.sym} 5340 0 0 1 {name=l143 lab=vdda}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5320 260 0 0 {name=M26 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {W/L 0.42/0.5, weak pull-down} 5240 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5340 230 0 1 {name=l144 lab=quench_off_b}
+C {lab_pin.sym} 5340 290 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 5300 260 0 0 {name=l146 lab=quench_n}
+C {lab_pin.sym} 5340 260 0 1 {name=l147 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5680 0 0 0 {name=M27 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {W/L 1/0.5} 5600 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5700 -30 0 1 {name=l148 lab=vdda}
+C {lab_pin.sym} 5700 30 0 1 {name=l149 lab=quench_off}
+C {lab_pin.sym} 5660 0 0 0 {name=l150 lab=quench_off_b}
+C {lab_pin.sym} 5700 0 0 1 {name=l151 lab=vdda}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5680 260 0 0 {name=M28 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {W/L 0.5/0.5} 5600 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5700 230 0 1 {name=l152 lab=quench_off}
+C {lab_pin.sym} 5700 290 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 5660 260 0 0 {name=l154 lab=quench_off_b}
+C {lab_pin.sym} 5700 260 0 1 {name=l155 lab=vss}
+T {break-before-make delay, quench_off follows quench_n only near vdda} 5320 -260 0 0 0.3 0.3 {}
+C {capa.sym} 5400 1300 0 0 {name=cw_quench_off_b value=2f m=1}
+C {lab_pin.sym} 5400 1270 0 1 {name=l156 lab=quench_off_b}
+C {lab_pin.sym} 5400 1330 0 1 {name=l157 lab=vss}
+C {capa.sym} 5760 1300 0 0 {name=cw_quench_off value=2f m=1}
+C {lab_pin.sym} 5760 1270 0 1 {name=l158 lab=quench_off}
+C {lab_pin.sym} 5760 1330 0 1 {name=l159 lab=vss}
