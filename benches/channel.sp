@@ -1,15 +1,13 @@
 * auchold channel at one code, T = 4 ns
 
-* The including deck sets .param code and gives the models, the cells, auchold and the sensor.
+* The including deck gives the models, the cells, auchold and the sensor. It sets .param code,
+* calibrate (0 or 1) and the window of the photon after a reset (after_on, after_from, after_to),
+* and drives the nodes spread and edge_photons with the photons of its share of the slots.
 
 * schedule
 .param period=4n
 .param start=200n
 .param slot={(code+6)*period}
-.param stop={start+9*slot}
-* photon offset in its slot that puts det_in on the synchroniser's sampling edge; set by the first pass
-.param edge=0
-.param calibrate=1
 
 * code bits
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
@@ -42,19 +40,16 @@ xdut anode clk code0 code1 code2 code3 code4 code5 pd det vdda vddd 0 auchold
 xs anode photon spad
 xload det 0 0 vddd vddd det_out sky130_fd_sc_hd__buf_1
 
-* photons: six spread over one period, then two on the sampling edge
-vspread spread 0 pulse(0 1 {start+1n} 20p 20p 100p {slot+period/6} 6)
-vedge edge_photons 0 pulse(0 1 {start+6*slot+edge-10p} 20p 20p 100p {slot+20p} 2)
+* calibration photon, once the channel has woken up
 vcalibrate calibration 0 pulse(0 {calibrate} 150n 20p 20p 100p 1 1)
 
-* photon about 0.2 ns after the reset gate falls, once after the last edge photon
+* photon about 0.2 ns after the reset gate falls, inside the window after_from to after_to if after_on
 ereset reset_copy 0 xdut.xfe.reset_g 0 1
 rlate1 reset_copy reset_late1 1k
 clate1 reset_late1 0 0.2p
 rlate2 reset_copy reset_late2 1k
 clate2 reset_late2 0 0.4p
-vwindow window 0 pwl(0 0 {start+7*slot+(code+1)*period} 0 {start+7*slot+(code+1)*period+0.1n} 1
-+ {start+8*slot} 1 {start+8*slot+0.1n} 0)
+vwindow window 0 pwl(0 0 {after_from} 0 {after_from+0.1n} {after_on} {after_to} {after_on} {after_to+0.1n} 0)
 btrigger after_reset 0 v = v(window) * 0.25 * (1 + tanh((0.5*v(vdda) - v(reset_late1)) / 0.05)) * (1 + tanh((v(reset_late2) - 0.5*v(vdda)) / 0.05))
 bphoton photon 0 v = v(spread) + v(edge_photons) + v(after_reset) + v(calibration)
 
@@ -63,36 +58,3 @@ bcode code_seen 0 v = u(v(code0) - 0.5*v(vddd)) + 2*u(v(code1) - 0.5*v(vddd)) + 
 + + 8*u(v(code3) - 0.5*v(vddd)) + 16*u(v(code4) - 0.5*v(vddd)) + 32*u(v(code5) - 0.5*v(vddd))
 
 .csparam period={period}
-.csparam stop={stop}
-
-.control
-set num_threads=1
-
-* find the sampling edge: photon to det_in, and clk to the synchroniser's clock pin
-save v(photon) v(xdut.det_in) v(clk) v(xdut.xlogic.clk_on) v(vddd)
-tran 0.1n 190n
-let half = 0.5 * v(vddd)[0]
-meas tran photon_at when v(photon)=0.5 rise=1
-meas tran det_at when v(xdut.det_in)=$&half rise=1 from=$&photon_at
-meas tran pin_at when v(xdut.xlogic.clk_on)=$&half rise=1 from=$&det_at
-meas tran port_at when v(clk)=$&half rise=1 from=$&det_at
-let detection_ns = (det_at - photon_at) * 1e9
-let sampling = 1.1n + (pin_at - port_at) - (det_at - photon_at)
-let offset = sampling - period * floor(sampling / period)
-print detection_ns
-alterparam edge = $&offset
-alterparam calibrate = 0
-reset
-
-* run the channel
-save v(photon) v(anode) v(xdut.xfe.vth) v(xdut.xfe.quench_n) v(xdut.xfe.reset_g) v(det) v(xdut.xfe.arm) v(code_seen) v(vdda) v(vddd) v(clk)
-tran 0.1n $&stop
-let vth = v(xdut.xfe.vth)
-let quench_n = v(xdut.xfe.quench_n)
-let reset_g = v(xdut.xfe.reset_g)
-let arm = v(xdut.xfe.arm)
-let code = v(code_seen)
-set wr_singlescale
-set wr_vecnames
-wrdata channel.dat photon anode vth quench_n reset_g det arm code vdda vddd clk
-.endc

@@ -49,7 +49,7 @@ proc channel::overlap {times quench reset vdda from to} {
 
 # Judge every photon of a table: failed cycles, hold-off deviations and hold-offs by code.
 proc channel::judge {table {report stdout}} {
-    foreach name {time photon anode vth quench_n reset_g det arm code vdda vddd clk} {
+    foreach name {time photon edge anode vth quench_n reset_g det rel arm code vdda vddd clk} {
         set $name [waveform::column $table $name]
     }
     set supply [lindex $vdda end]
@@ -64,9 +64,12 @@ proc channel::judge {table {report stdout}} {
     if {[llength $photons] == 0} {
         error "channel: the table holds no photon"
     }
+    set clock_edges [waveform::crossings $time $clk [expr {$logic / 2}] rise]
     set failed 0
     set deviations {}
     set holdoffs [dict create]
+    set edge_deviations {}
+    set releases {}
     set ends [lrange $photons 1 end]
     lappend ends [lindex $time end]
     set index 0
@@ -106,13 +109,28 @@ proc channel::judge {table {report stdout}} {
             lappend faults "not re-armed below 50 mV"
         }
 
-        set line [format "photon %d at %.3f ns, code %d" $index [expr {$start * 1e9}] $setting]
+        set on_edge [expr {[waveform::value_at $time $edge [expr {$start + 30e-12}]] > 0.5}]
+        set line [format "photon %d at %.3f ns%s, code %d" $index [expr {$start * 1e9}] [expr {$on_edge ? " (edge)" : ""}] $setting]
         if {$rise ne "" && $fall ne ""} {
             set holdoff [expr {$fall - $rise}]
             set deviation [expr {$holdoff - $steps * $period}]
             lappend deviations $deviation
             dict lappend holdoffs $setting $holdoff
+            if {$on_edge} {
+                lappend edge_deviations $deviation
+            }
             append line [format ": hold-off %.3f ns, d %.3f ns" [expr {$holdoff * 1e9}] [expr {$deviation * 1e9}]]
+
+            # Release: the clock edge before rel rises, to the anode falling through vth
+            set released [waveform::next_crossing $time $rel [expr {$logic / 2}] rise $rise $fall]
+            set edges [expr {$released eq "" ? {} : [lmap t $clock_edges {expr {$t < $released ? $t : [continue]}}]}]
+            if {[llength $edges] == 0} {
+                lappend faults "no clock edge before rel"
+            } else {
+                set release [expr {$fall - [lindex $edges end]}]
+                lappend releases $release
+                append line [format ", t_rel %.3f ns" [expr {$release * 1e9}]]
+            }
         }
         if {[llength $faults]} {
             incr failed
@@ -120,7 +138,57 @@ proc channel::judge {table {report stdout}} {
         }
         puts $report $line
     }
-    return [dict create failed $failed photons [llength $photons] period $period deviations $deviations holdoffs $holdoffs]
+    if {[llength $edge_deviations] % 2} {
+        error "channel: the table holds an odd number of edge photons with a hold-off"
+    }
+    return [dict create failed $failed photons [llength $photons] period $period deviations $deviations holdoffs $holdoffs \
+        edge_deviations $edge_deviations releases $releases]
+}
+
+# Count the pairs of edge photons that were not counted a period apart. The first of each pair
+# lands before the sampling instant and the second after it.
+proc channel::unsplit {deviations period} {
+    set count 0
+    foreach {early late} $deviations {
+        if {$late - $early < $period / 2} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Find the sampling instant from flops whose data edge was shifted: the boundary between the
+# last shift that was caught and the first that was not. The shifts must rise and the outcome
+# must fall exactly once.
+proc channel::boundary {shifts caught} {
+    if {[llength $shifts] != [llength $caught] || [llength $shifts] < 2} {
+        error "channel: [llength $shifts] shifts and [llength $caught] outcomes"
+    }
+    set last ""
+    set previous ""
+    set missed 0
+    foreach shift $shifts outcome $caught {
+        if {$previous ne "" && $shift <= $previous} {
+            error "channel: the shifts do not rise"
+        }
+        if {$outcome && $missed} {
+            error "channel: a flop caught a later data edge after missing an earlier one"
+        }
+        if {$outcome} {
+            set last $shift
+        } else {
+            set missed 1
+        }
+        set previous $shift
+    }
+    if {$last eq ""} {
+        error "channel: no flop caught the data edge"
+    }
+    if {!$missed} {
+        error "channel: every flop caught the data edge"
+    }
+    set index [lsearch -exact -real $shifts $last]
+    return [expr {($last + [lindex $shifts [expr {$index + 1}]]) / 2.0}]
 }
 
 # Combine judged tables into the bench figures. Every table must have the same clock period.
@@ -128,6 +196,8 @@ proc channel::figures {judged} {
     set failed 0
     set photons 0
     set deviations {}
+    set edge_deviations {}
+    set releases {}
     set holdoffs [dict create]
     set period [dict get [lindex $judged 0] period]
     foreach part $judged {
@@ -137,6 +207,8 @@ proc channel::figures {judged} {
         incr failed [dict get $part failed]
         incr photons [dict get $part photons]
         lappend deviations {*}[dict get $part deviations]
+        lappend edge_deviations {*}[dict get $part edge_deviations]
+        lappend releases {*}[dict get $part releases]
         dict for {code values} [dict get $part holdoffs] {
             dict lappend holdoffs $code {*}$values
         }
@@ -144,8 +216,16 @@ proc channel::figures {judged} {
     if {[llength $deviations] == 0} {
         error "channel: no photon gave a hold-off"
     }
+    if {[llength $edge_deviations] == 0} {
+        error "channel: no pair of edge photons gave hold-offs"
+    }
+    if {[llength $releases] == 0} {
+        error "channel: no release was timed"
+    }
     set figures [dict create failed_cycles $failed photons $photons period_ns [expr {$period * 1e9}] \
-        holdoff_excess_ns [expr {[excess $deviations $period] * 1e9}] latency_ns [expr {[latency $deviations $period] * 1e9}]]
+        holdoff_excess_ns [expr {[excess $deviations $period] * 1e9}] latency_ns [expr {[latency $deviations $period] * 1e9}] \
+        t_rel_ns [expr {[tcl::mathfunc::max {*}$releases] * 1e9}] \
+        edge_pairs [expr {[llength $edge_deviations] / 2}] edge_pairs_unsplit [unsplit $edge_deviations $period]]
     foreach code [lsort -integer [dict keys $holdoffs]] {
         set values [dict get $holdoffs $code]
         dict set figures holdoff_c${code}_min_ns [expr {[tcl::mathfunc::min {*}$values] * 1e9}]

@@ -1,85 +1,291 @@
-# Channel bench in three processes
+# Channel bench in parallel processes
 
 source [file join [file dirname [info script]] channel.tcl]
 
 namespace eval channel_run {
-    variable codes {1 30 63}
-    variable faults {{\merror\M} {aborted} {timestep too small} {no such vector}}
+    # Shares of the nine slots of each code: code, first slot, slot count. Slots 0 to 5 hold the
+    # spread photons, 6 and 7 the edge photons and 8 the photon right after a reset, which needs
+    # slot 7 in the same share. The long codes are split so that no process runs over 6 min alone.
+    variable shares {{1 0 9} {30 0 4} {30 4 5} {63 0 3} {63 3 3} {63 6 3}}
+    variable period 4e-9
+    variable start 200e-9
+    # The edge photons land this far before and after the sampling instant.
+    variable straddle 20e-12
+    # Data edge shifts of the sampling runs, about a first guess of the flop's setup time: a
+    # coarse pass of 30 ps steps, then a fine one of 1.5 ps.
+    variable setup_guess 0.2e-9
+    variable shift_span 0.3e-9
+    variable shift_steps {20 20}
+    variable faults {{\merror\M} {aborted} {timestep too small} {no such vector} {no such variable}}
 }
 
-# Write the deck of one code in its own folder.
-proc channel_run::deck {folder code root header netlist} {
+# Write a deck that includes the models, cells, channel and sensor, then the given lines.
+proc channel_run::deck {folder title root lines} {
     file mkdir $folder
     set handle [open [file join $folder channel.sp] w]
-    puts $handle "auchold channel at code $code"
-    foreach path [list $header $netlist [file join $root spice auchold.spice] [file join $root benches sensor.sp]] {
+    puts $handle $title
+    foreach path [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [file join $root spice auchold.spice] [file join $root benches sensor.sp]] {
         puts $handle ".include $path"
     }
-    puts $handle ".param code=$code"
-    puts $handle ".include [file join $root benches channel.sp]"
+    puts $handle [join $lines "\n"]
     puts $handle ".end"
     close $handle
 }
 
-# Fail on a run whose log shows an error or that wrote no table.
-proc channel_run::check {folder code} {
+# Start ngspice on a folder's deck and return its pipe.
+proc channel_run::start {folder} {
+    return [open [list | sh -c "cd '$folder' && exec ngspice -b channel.sp > run.log 2>&1"] r]
+}
+
+# Read a run's log, failing on an error in it or a missing output file.
+proc channel_run::check {folder name output} {
     variable faults
     set log [file join $folder run.log]
     if {![file exists $log]} {
-        error "channel_run: code $code wrote no log"
+        error "channel_run: $name wrote no log"
     }
     set handle [open $log]
     set text [read $handle]
     close $handle
     foreach pattern $faults {
         if {[regexp -nocase -line "^.*$pattern.*$" $text line]} {
-            error "channel_run: code $code: $line"
+            error "channel_run: $name: $line"
         }
     }
-    if {![file exists [file join $folder channel.dat]]} {
-        error "channel_run: code $code wrote no channel.dat"
+    if {![file exists [file join $folder $output]]} {
+        error "channel_run: $name wrote no $output"
     }
+    return $text
+}
+
+# Run one deck to the end and return its log.
+proc channel_run::run {folder name output} {
+    set pipe [start $folder]
+    if {[catch {close $pipe} message]} {
+        error "channel_run: $name: ngspice failed: $message"
+    }
+    return [check $folder $name $output]
+}
+
+# Take the values that a log prints as "name = number".
+proc channel_run::printed {text names} {
+    set values [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name\\s+=\\s+(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+            error "channel_run: the log prints no value of $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Write a column of a table between two times as PWL points, with times from the first.
+proc channel_run::points {times values from to} {
+    set points {}
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            lappend points [format %.6e [expr {$t - $from}]] [format %.6e $v]
+        }
+    }
+    if {[llength $points] < 4} {
+        error "channel_run: the sampling table has no samples between $from and $to"
+    }
+    return $points
+}
+
+# Calibrate: time one photon to det_in and to the clock edge that samples it.
+proc channel_run::calibrate {root folder} {
+    deck $folder "auchold channel calibration" $root [list \
+        ".param code=1 calibrate=1 after_on=0 after_from=1n after_to=2n" \
+        "vspread spread 0 0" \
+        "vedge edge_photons 0 0" \
+        ".include [file join $root benches channel.sp]" \
+        ".include [file join $root benches channel_calibrate.sp]"]
+    puts "channel_run: calibrating in $folder"
+    return [printed [run $folder calibration sampling.dat] {photon_at anode_at det_at pin_at port_at}]
+}
+
+# Replay det_in and the flop clock of the calibration into a row of flops, each with its data
+# edge shifted by one of the shifts, and return which of them caught it.
+proc channel_run::replay {folder table timing shifts} {
+    variable period
+    set time [waveform::column $table time]
+    set pin [dict get $timing pin_at]
+    set from [expr {$pin - 1.5 * $period}]
+    set to [expr {$pin + 0.5 * $period}]
+    set data [points $time [waveform::column $table det_in] $from $to]
+    set clock [points $time [waveform::column $table clk_on] $from $to]
+
+    # Delay everything by base so that no shift needs a negative delay
+    set base [expr {1e-9 - min(0.0, [tcl::mathfunc::min {*}$shifts])}]
+    set lines [list "vvddd vddd 0 {vddd}" "vclock clock 0 pwl($clock) td=[format %.6e $base]"]
+    set count [llength $shifts]
+    for {set k 0} {$k < $count} {incr k} {
+        lappend lines "vdata$k data$k 0 pwl($data) td=[format %.6e [expr {$base + [lindex $shifts $k]}]]"
+        lappend lines "xflop$k clock data$k vddd 0 0 vddd vddd q$k sky130_fd_sc_hd__dfrtp_1"
+    }
+    set before [expr {$base + $pin - $from - 0.3e-9}]
+    set after [expr {$base + $pin - $from + 0.3 * $period}]
+    lappend lines ".control" "set num_threads=1" "tran 20p [format %.6e [expr {$base + $to - $from}]]"
+    for {set k 0} {$k < $count} {incr k} {
+        lappend lines "meas tran before$k find v(q$k) at=[format %.6e $before]"
+        lappend lines "meas tran after$k find v(q$k) at=[format %.6e $after]"
+    }
+    lappend lines ".endc"
+
+    file mkdir $folder
+    set handle [open [file join $folder channel.sp] w]
+    puts $handle "auchold synchroniser sampling instant"
+    puts $handle ".include $::env(SIGNOFF_HEADER)"
+    puts $handle ".include $::env(SIGNOFF_NETLIST)"
+    puts $handle [join $lines "\n"]
+    puts $handle ".end"
+    close $handle
+    set text [run $folder "sampling run" run.log]
+    set names {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend names before$k after$k
+    }
+    set values [printed [regsub -all -line {^(before|after)(\d+)\s+=\s+(\S+).*$} $text {\1\2 = \3}] $names]
+    set high [expr {0.5 * $::env(SIGNOFF_VDDD)}]
+    set caught {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {[dict get $values before$k] > $high} {
+            error "channel_run: flop $k of the sampling run was not cleared before the edge"
+        }
+        lappend caught [expr {[dict get $values after$k] > $high}]
+    }
+    return $caught
+}
+
+# Find the latest shift of det_in that the flop still catches: a coarse row of flops about a
+# guess of the setup time, then a fine row inside the step where the outcome changed.
+proc channel_run::sample {folder calibration timing} {
+    variable setup_guess
+    variable shift_span
+    variable shift_steps
+    set table [waveform::read [file join $calibration sampling.dat]]
+    set centre [expr {[dict get $timing pin_at] - [dict get $timing det_at] - $setup_guess}]
+    set low [expr {$centre - $shift_span}]
+    set high [expr {$centre + $shift_span}]
+    set pass 0
+    foreach steps $shift_steps {
+        incr pass
+        set step [expr {($high - $low) / $steps}]
+        set shifts {}
+        for {set k 0} {$k <= $steps} {incr k} {
+            lappend shifts [expr {$low + $k * $step}]
+        }
+        puts "channel_run: sampling pass $pass, shifts [format %.1f [expr {$low * 1e12}]] to [format %.1f [expr {$high * 1e12}]] ps"
+        set boundary [channel::boundary $shifts [replay [file join $folder pass_$pass] $table $timing $shifts]]
+        set low [expr {$boundary - $step / 2}]
+        set high [expr {$boundary + $step / 2}]
+    }
+    return $boundary
+}
+
+# Write the photons of one share as PWL points: each photon crosses 0.5 at the time given.
+proc channel_run::pulses {crossings} {
+    if {[llength $crossings] == 0} {
+        return 0
+    }
+    set points {0 0}
+    foreach t [lsort -real $crossings] {
+        set rise [expr {$t - 10e-12}]
+        lappend points [format %.6e $rise] 0 [format %.6e [expr {$rise + 20e-12}]] 1 \
+            [format %.6e [expr {$rise + 120e-12}]] 1 [format %.6e [expr {$rise + 140e-12}]] 0
+    }
+    return "pwl($points)"
+}
+
+# Write the deck of one share.
+proc channel_run::share {root folder code first count edge} {
+    variable period
+    variable start
+    variable straddle
+    set slot [expr {($code + 6) * $period}]
+    set spread {}
+    set edges {}
+    for {set k $first} {$k < $first + $count} {incr k} {
+        set base [expr {$start + ($k - $first) * $slot}]
+        if {$k < 6} {
+            lappend spread [expr {$base + 1.01e-9 + $k * $period / 6}]
+        } elseif {$k == 6} {
+            lappend edges [expr {$base + $edge - $straddle}]
+        } elseif {$k == 7} {
+            lappend edges [expr {$base + $edge + $straddle}]
+        }
+    }
+    set after 0
+    set after_from 1e-9
+    set after_to 2e-9
+    if {$first <= 7 && $first + $count >= 9} {
+        set after 1
+        set after_from [expr {$start + (7 - $first) * $slot + ($code + 1) * $period}]
+        set after_to [expr {$start + (8 - $first) * $slot}]
+    }
+    set stop [expr {$start + $count * $slot}]
+    deck $folder "auchold channel at code $code, slots $first to [expr {$first + $count - 1}]" $root [list \
+        ".param code=$code calibrate=0 after_on=$after after_from=[format %.6e $after_from] after_to=[format %.6e $after_to]" \
+        ".csparam stop=[format %.6e $stop]" \
+        "vspread spread 0 [pulses $spread]" \
+        "vedge edge_photons 0 [pulses $edges]" \
+        ".include [file join $root benches channel.sp]" \
+        ".include [file join $root benches channel_photons.sp]"]
 }
 
 proc channel_run::main {} {
-    variable codes
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    variable shares
+    variable period
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDDD} {
         if {![info exists ::env($name)]} {
             error "channel_run: $name is not set"
         }
     }
     set root [pwd]
 
-    # Start one ngspice process for each code
+    # Find the sampling instant as a photon time, and the detection delay t_det
+    set calibration [file join $::env(SIGNOFF_DIR) calibration]
+    set timing [calibrate $root $calibration]
+    set shift [sample [file join $::env(SIGNOFF_DIR) sampling] $calibration $timing]
+    set boundary [expr {[dict get $timing photon_at] + $shift}]
+    set edge [expr {$boundary - $period * floor($boundary / $period)}]
+    set detection [expr {[dict get $timing port_at] - [dict get $timing anode_at] - $shift}]
+    puts [format "channel_run: det_in is sampled up to %.1f ps after the calibration photon's, edge photons at %.3f ns in the period" \
+        [expr {$shift * 1e12}] [expr {$edge * 1e9}]]
+
+    # Start one ngspice process for each share
     set runs {}
-    foreach code $codes {
-        set folder [file join $::env(SIGNOFF_DIR) code_$code]
-        deck $folder $code $root $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)
-        puts "channel_run: starting code $code in $folder"
-        set pipe [open [list | sh -c "cd '$folder' && exec ngspice -b channel.sp > run.log 2>&1"] r]
-        lappend runs $code $folder $pipe
+    foreach entry $shares {
+        lassign $entry code first count
+        set folder [file join $::env(SIGNOFF_DIR) code_${code}_$first]
+        share $root $folder $code $first $count $edge
+        puts "channel_run: starting code $code, slots $first to [expr {$first + $count - 1}], in $folder"
+        lappend runs "code $code slots from $first" $folder [start $folder]
     }
 
     # Wait for all of them, then judge their tables together
     set failures {}
-    foreach {code folder pipe} $runs {
+    foreach {name folder pipe} $runs {
         if {[catch {close $pipe} message]} {
-            lappend failures "code $code: ngspice failed: $message"
+            lappend failures "$name: ngspice failed: $message"
         }
     }
     set judged {}
-    foreach {code folder pipe} $runs {
-        if {[catch {check $folder $code} message]} {
+    foreach {name folder pipe} $runs {
+        if {[catch {check $folder $name channel.dat} message]} {
             lappend failures $message
             continue
         }
-        puts "channel_run: code $code finished"
+        puts "channel_run: $name finished"
         lappend judged [channel::judge [waveform::read [file join $folder channel.dat]]]
     }
     if {[llength $failures]} {
         error [join $failures "\n"]
     }
-    dict for {name value} [channel::figures $judged] {
+    set figures [channel::figures $judged]
+    dict set figures t_det_ns [expr {$detection * 1e9}]
+    dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]
     }
 }
