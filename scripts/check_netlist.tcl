@@ -17,9 +17,32 @@ if {![regexp -line {^\.ends} $text]} {
     puts stderr "check_netlist: $netlist has no .ends"
     exit 1
 }
-if {[regexp -nocase -line {^\S.*\mnet\d+\M} $text line]} {
-    puts stderr "check_netlist: $netlist has an unnamed net: $line"
-    exit 1
+# Count the pins on each net; a net that is no port needs two
+regexp -line {^\.subckt \S+ (.*)$} $text -> ports
+set pins [dict create]
+foreach line [split [regsub -all {\n\+} $text " "] "\n"] {
+    set words [regexp -all -inline {\S+} $line]
+    switch -regexp -- [lindex $words 0] {
+        {^[Xx]} {
+            set last [lsearch -regexp $words {^sky130_}]
+            set nodes [lrange $words 1 [expr {$last - 1}]]
+        }
+        {^[CcRr]} {
+            set nodes [lrange $words 1 2]
+        }
+        default {
+            continue
+        }
+    }
+    foreach node $nodes {
+        dict incr pins $node
+    }
+}
+dict for {node count} $pins {
+    if {$count < 2 && $node ni $ports} {
+        puts stderr "check_netlist: $netlist has a net on one pin only: $node"
+        exit 1
+    }
 }
 set handle [open $log]
 set messages [read $handle]
