@@ -1,5 +1,13 @@
 auchold front end, quench and reset at T = 4 ns and 20 ns
 
+* Leaf cells not given by the configuration: signoff drops the copies of the cells that it gives
+.include ../build/xschem/bias_gen.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/quench_latch.spice
+.include ../build/xschem/switch_driver.spice
+.include ../build/xschem/anode_switches.spice
+.include ../build/xschem/ls_up.spice
+.include ../build/xschem/ls_down.spice
 .include ../spice/frontend.spice
 .include sensor.sp
 
