@@ -40,8 +40,8 @@ xdut anode clk code0 code1 code2 code3 code4 code5 pd det vdda vddd 0 auchold
 xs anode photon spad
 xload det 0 0 vddd vddd det_out sky130_fd_sc_hd__buf_1
 
-* calibration photon, once the channel has woken up
-vcalibrate calibration 0 pulse(0 {calibrate} 150n 20p 20p 100p 1 1)
+* calibration photon, as long after the wake-up as the first photon of a share
+vcalibrate calibration 0 pulse(0 {calibrate} {start+3n} 20p 20p 100p 1 1)
 
 * photon about 0.2 ns after the reset gate falls, inside the window after_from to after_to if after_on
 ereset reset_copy 0 xdut.xfe.reset_g 0 1

@@ -3,7 +3,7 @@
 .control
 set num_threads=1
 save v(photon) v(anode) v(xdut.xfe.vth) v(xdut.det_in) v(clk) v(xdut.xlogic.clk_on) v(vddd)
-tran 0.1n 190n
+tran 0.1n 240n
 
 * time the photon, its anode crossing and det_in
 let half = 0.5 * v(vddd)[0]

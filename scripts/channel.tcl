@@ -138,15 +138,13 @@ proc channel::judge {table {report stdout}} {
         }
         puts $report $line
     }
-    if {[llength $edge_deviations] % 2} {
-        error "channel: the table holds an odd number of edge photons with a hold-off"
-    }
     return [dict create failed $failed photons [llength $photons] period $period deviations $deviations holdoffs $holdoffs \
         edge_deviations $edge_deviations releases $releases]
 }
 
 # Count the pairs of edge photons that were not counted a period apart. The first of each pair
-# lands before the sampling instant and the second after it.
+# lands before the sampling instant and the second after it, and the tables are combined in
+# that order.
 proc channel::unsplit {deviations period} {
     set count 0
     foreach {early late} $deviations {
@@ -218,6 +216,9 @@ proc channel::figures {judged} {
     }
     if {[llength $edge_deviations] == 0} {
         error "channel: no pair of edge photons gave hold-offs"
+    }
+    if {[llength $edge_deviations] % 2} {
+        error "channel: the tables hold an odd number of edge photons with a hold-off"
     }
     if {[llength $releases] == 0} {
         error "channel: no release was timed"

@@ -5,8 +5,14 @@ source [file join [file dirname [info script]] channel.tcl]
 namespace eval channel_run {
     # Shares of the nine slots of each code: code, first slot, slot count. Slots 0 to 5 hold the
     # spread photons, 6 and 7 the edge photons and 8 the photon right after a reset, which needs
-    # slot 7 in the same share. The long codes are split so that no process runs over 6 min alone.
-    variable shares {{1 0 9} {30 0 4} {30 4 5} {63 0 3} {63 3 3} {63 6 3}}
+    # slot 7 in the same share. Each edge photon opens a share, so that it meets the channel in
+    # the state of the calibration photon, and the long codes are split so that no process runs
+    # over 6 min alone.
+    variable shares {
+        {1 0 6} {1 6 1} {1 7 2}
+        {30 0 3} {30 3 3} {30 6 1} {30 7 2}
+        {63 0 3} {63 3 3} {63 6 1} {63 7 2}
+    }
     variable period 4e-9
     variable start 200e-9
     # The edge photons land this far before and after the sampling instant.

@@ -123,6 +123,12 @@ test edge-missing "a table set without edge photons fails" -body {
 test edge-odd "an edge photon without its partner fails" -body {
     channel::analyse [channel_table $good edge {20e-9}] $quiet
 } -returnCodes error -match glob -result {*odd number*}
+test edge-tables "an edge pair split over two tables pairs in the order of the tables" -body {
+    set early [channel::judge [channel_table {{20e-9 32e-9}} edge {20e-9}] $quiet]
+    set late [channel::judge [channel_table {{60.7e-9 78e-9}} edge {60.7e-9}] $quiet]
+    list [figure [channel::figures [list $early $late]] edge_pairs_unsplit] \
+        [figure [channel::figures [list $late $early]] edge_pairs_unsplit]
+} -result {0.0000 1.0000}
 test release-reversed "the longer t_rel first gives the same worst" -body {
     figure [channel::analyse [channel_table {{60.7e-9 74e-9} {100e-9 112e-9}} edge {60.7e-9 100e-9}] $quiet] t_rel_ns
 } -result 5.7576

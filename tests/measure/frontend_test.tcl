@@ -92,7 +92,7 @@ test no-release "a table with no release fails" -body {
         vth {0 0.8} cmp {0 0} quench_n {0 3.3} reset_g {0 0} q {0 0} rel {0 0} det_in {0 0} vdda {0 3.3} vddd {0 1.8}]] $quiet
 } -returnCodes error -match glob -result {*0 releases*}
 test missing-column "a table without the q column fails" -body {
-    frontend::analyse [waveform::read [file join $cases no_det.dat]] $quiet
+    frontend::analyse [waveform::read [file join $cases no_q.dat]] $quiet
 } -returnCodes error -match glob -result {*no vector*}
 
 cleanupTests
