@@ -23,6 +23,7 @@ module holdoff_logic (
     logic       hold;
     logic       wake;
     logic       match;
+    logic       rel_next;
     logic [5:0] count;
     logic [5:0] count_up;
 
@@ -60,19 +61,23 @@ module holdoff_logic (
     assign count_up = count + 6'd1;
     assign match    = wake ? ready_s & (count != 6'd0) : count_up == code;
 
-    // Counter, release and hold
+    // Counter and hold
     // The count is zero while rel or hold is set, so the edge that clears hold
     // never counts the stale synchroniser level of the hold-off just ended.
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
             count <= 6'd0;
-            rel   <= 1'b0;
             hold  <= 1'b0;
         end else begin
             count <= (rel | hold) ? 6'd0 : count_up;
-            rel   <= ~rel & ~hold & match;
             hold  <= rel;
         end
+
+    // Release flop
+    // rel drives the thick-oxide input of ls_up on top of its logic fan-out, and
+    // a _1 flop took 0.7 ns into that load at ss, so a _4 flop is placed by name.
+    assign rel_next = ~rel & ~hold & match;
+    sky130_fd_sc_hd__dfrtp_4 release_flop (.CLK(gclk), .D(rel_next), .RESET_B(rst_n), .Q(rel));
 
     // Wake-up flag
     // It clears on the edge after rel rises, together with rel, to avoid a
