@@ -393,67 +393,67 @@ T {q latch, q = (cmp & arm) | pd_hv | (q & clear_n)} 1720 -260 0 0 0.3 0.3 {}
 T {q output} 2800 -260 0 0 0.3 0.3 {}
 T {arm flag, arm = !(q | pd_hv | (cmp & arm_n))} 3160 -260 0 0 0.3 0.3 {}
 T {wire loads} -80 1560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4680 0 0 0 {name=M36 W=3 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4680 0 0 0 {name=M36 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 3/0.5, raises q with M38 outside a release} 4600 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4700 30 0 1 {name=l181 lab=q_up3}
+T {W/L 4/0.5, clear rises 0.14 ns after clear_n at ss} 4600 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4700 30 0 1 {name=l181 lab=clear}
 C {lab_pin.sym} 4700 -30 0 1 {name=l182 lab=vdda}
-C {lab_pin.sym} 4660 0 0 0 {name=l183 lab=rel_hv}
+C {lab_pin.sym} 4660 0 0 0 {name=l183 lab=clear_n}
 C {lab_pin.sym} 4700 0 0 1 {name=l184 lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5040 0 0 0 {name=M37 W=1.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4680 260 0 0 {name=M37 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1.5/0.5, raises q in a locked release} 4960 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5060 30 0 1 {name=l185 lab=q_up3}
-C {lab_pin.sym} 5060 -30 0 1 {name=l186 lab=vdda}
-C {lab_pin.sym} 5020 0 0 0 {name=l187 lab=lock_n}
-C {lab_pin.sym} 5060 0 0 1 {name=l188 lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5040 260 0 0 {name=M38 W=3 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {W/L 1/0.5, end of a release, not timed} 4600 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4700 290 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 4700 230 0 1 {name=l186 lab=clear}
+C {lab_pin.sym} 4660 260 0 0 {name=l187 lab=clear_n}
+C {lab_pin.sym} 4700 260 0 1 {name=l188 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5040 0 0 0 {name=M38 W=6 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 3/0.5, q rises as q_n falls} 4960 310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5060 290 0 1 {name=l189 lab=q}
-C {lab_pin.sym} 5060 230 0 1 {name=l190 lab=q_up3}
-C {lab_pin.sym} 5020 260 0 0 {name=l191 lab=q_n}
-C {lab_pin.sym} 5060 260 0 1 {name=l192 lab=vdda}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4680 1040 0 0 {name=M39 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {W/L 6/0.5, q rise after a photon, stack of two} 4960 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5060 30 0 1 {name=l189 lab=q_up3}
+C {lab_pin.sym} 5060 -30 0 1 {name=l190 lab=vdda}
+C {lab_pin.sym} 5020 0 0 0 {name=l191 lab=clear}
+C {lab_pin.sym} 5060 0 0 1 {name=l192 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5040 260 0 0 {name=M39 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, holds q low while q_n is high} 4600 1090 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4700 1070 0 1 {name=l193 lab=vss}
-C {lab_pin.sym} 4700 1010 0 1 {name=l194 lab=q}
-C {lab_pin.sym} 4660 1040 0 0 {name=l195 lab=q_n}
-C {lab_pin.sym} 4700 1040 0 1 {name=l196 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5040 1040 0 0 {name=M40 W=3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {W/L 4/0.5, q rise after a photon, small to spare q_n} 4960 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5060 290 0 1 {name=l193 lab=q}
+C {lab_pin.sym} 5060 230 0 1 {name=l194 lab=q_up3}
+C {lab_pin.sym} 5020 260 0 0 {name=l195 lab=q_n}
+C {lab_pin.sym} 5060 260 0 1 {name=l196 lab=vdda}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5040 1040 0 0 {name=M40 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 3/0.5, q falls 0.2 ns after rel_hv, ahead of q_n} 4960 1090 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5060 1070 0 1 {name=l197 lab=q_clear}
+T {W/L 1/0.5, holds q low while q_n is high} 4960 1090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5060 1070 0 1 {name=l197 lab=vss}
 C {lab_pin.sym} 5060 1010 0 1 {name=l198 lab=q}
-C {lab_pin.sym} 5020 1040 0 0 {name=l199 lab=rel_hv}
+C {lab_pin.sym} 5020 1040 0 0 {name=l199 lab=q_n}
 C {lab_pin.sym} 5060 1040 0 1 {name=l200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5040 1300 0 0 {name=M41 W=3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5400 1040 0 0 {name=M41 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 3/0.5, as M40, off once the lock sets} 4960 1350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5060 1330 0 1 {name=l201 lab=vss}
-C {lab_pin.sym} 5060 1270 0 1 {name=l202 lab=q_clear}
-C {lab_pin.sym} 5020 1300 0 0 {name=l203 lab=lock_n}
-C {lab_pin.sym} 5060 1300 0 1 {name=l204 lab=vss}
+T {W/L 4/0.5, q falls 0.14 ns after clear at ss} 5320 1090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5420 1070 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 5420 1010 0 1 {name=l202 lab=q}
+C {lab_pin.sym} 5380 1040 0 0 {name=l203 lab=clear}
+C {lab_pin.sym} 5420 1040 0 1 {name=l204 lab=vss}
 C {capa.sym} 2880 2080 0 0 {name=cw_q_latch value=2f m=1}
 C {lab_pin.sym} 2880 2050 0 1 {name=l205 lab=q_latch}
 C {lab_pin.sym} 2880 2110 0 1 {name=l206 lab=vss}
 C {capa.sym} 3240 2080 0 0 {name=cw_q_up3 value=2f m=1}
 C {lab_pin.sym} 3240 2050 0 1 {name=l207 lab=q_up3}
 C {lab_pin.sym} 3240 2110 0 1 {name=l208 lab=vss}
-C {capa.sym} 3600 2080 0 0 {name=cw_q_clear value=2f m=1}
-C {lab_pin.sym} 3600 2050 0 1 {name=l209 lab=q_clear}
+C {capa.sym} 3600 2080 0 0 {name=cw_clear value=2f m=1}
+C {lab_pin.sym} 3600 2050 0 1 {name=l209 lab=clear}
 C {lab_pin.sym} 3600 2110 0 1 {name=l210 lab=vss}
-T {q output, q = !q_n & clear_n} 4600 -260 0 0 0.3 0.3 {}
+T {q output, q = !(q_n | clear), clear = !clear_n} 4600 -260 0 0 0.3 0.3 {}
