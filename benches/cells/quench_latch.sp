@@ -22,7 +22,7 @@ xcmp_n2 cmp cmp_n 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.5
 ccmp_n cmp_n 0 5f
 
 * load q with the thick inverter of the down shifter
-xdown_p q_down q vddd vddd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdown_p q_down q vddd vddd sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdown_n q_down q 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cq_load q 0 10f
 
