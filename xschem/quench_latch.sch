@@ -4,573 +4,578 @@ K {}
 V {}
 S {}
 E {}
-T {3.3 V quench latch} -300 -700 0 0 0.4 0.4 {}
-C {ipin.sym} -300 -400 0 0 {name=p1 lab=cmp}
-N -300 -400 -200 -400 {lab=cmp}
-N -200 -400 -200 -390 {lab=cmp}
-C {capa.sym} -200 -360 0 0 {name=cw_cmp value=10f m=1}
-C {lab_pin.sym} -200 -330 0 1 {name=l1 lab=vss}
-C {ipin.sym} -300 -260 0 0 {name=p2 lab=rel_hv}
-N -300 -260 -200 -260 {lab=rel_hv}
-N -200 -260 -200 -250 {lab=rel_hv}
-C {capa.sym} -200 -220 0 0 {name=cw_rel_hv value=10f m=1}
-C {lab_pin.sym} -200 -190 0 1 {name=l2 lab=vss}
-C {ipin.sym} -300 -120 0 0 {name=p3 lab=pd_hv}
-N -300 -120 -200 -120 {lab=pd_hv}
-N -200 -120 -200 -110 {lab=pd_hv}
-C {capa.sym} -200 -80 0 0 {name=cw_pd_hv value=10f m=1}
-C {lab_pin.sym} -200 -50 0 1 {name=l3 lab=vss}
-C {opin.sym} 3900 40 0 0 {name=p4 lab=q}
-C {opin.sym} 2000 180 0 0 {name=p5 lab=q_n}
-C {opin.sym} 3000 40 0 0 {name=p6 lab=arm}
-C {iopin.sym} -60 -480 0 1 {name=p7 lab=vdda}
-C {iopin.sym} -60 300 0 1 {name=p8 lab=vss}
-N -60 -480 3740 -480 {lab=vdda}
-N -60 300 3740 300 {lab=vss}
-T {release lockout, lock = rel_hv & (arm | lock)} 20 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -400 0 0 {name=M2 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {3.3 V quench latch} -500 -780 0 0 0.4 0.4 {}
+T {release lockout, lock = rel_hv & (arm | lock)} 40 -700 0 0 0.3 0.3 {}
+T {release, clear_n = !(rel_hv & lock_n)} 1240 -700 0 0 0.3 0.3 {}
+T {q latch, q_latch = (cmp & arm) | pd_hv | (q_latch & clear_n)} 1840 -700 0 0 0.3 0.3 {}
+T {q_latch inverter} 2740 -700 0 0 0.3 0.3 {}
+T {arm flag, arm = !(q_latch | pd_hv | (cmp & arm_n))} 3040 -700 0 0 0.3 0.3 {}
+T {q output, q = !(q_n | clear), clear = !clear_n} 4540 -700 0 0 0.3 0.3 {}
+T {q follows clear rather than rel_hv, so the edge of rel_hv at the end\nof a locked release cannot couple into q.} 4540 -660 0 0 0.2 0.2 {}
+T {wire loads} -500 560 0 0 0.3 0.3 {}
+C {ipin.sym} -500 340 0 0 {name=p1 lab=cmp}
+C {ipin.sym} -500 300 0 0 {name=p2 lab=rel_hv}
+C {ipin.sym} -500 380 0 0 {name=p3 lab=pd_hv}
+C {opin.sym} 5500 80 0 0 {name=p4 lab=q}
+C {opin.sym} 5500 -20 0 0 {name=p5 lab=q_n}
+C {opin.sym} 5500 420 0 0 {name=p6 lab=arm}
+C {iopin.sym} -500 -600 0 0 {name=p7 lab=vdda}
+C {iopin.sym} -500 600 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -480 0 0 {name=M2 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, static only} 145 -394 0 0 0.15 0.15 {}
-C {lab_pin.sym} 80 -400 0 0 {name=l4 lab=arm}
-C {lab_pin.sym} 120 -400 0 1 {name=l5 lab=vdda}
-N 120 -430 120 -480 {lab=vdda}
-N 120 -370 120 -350 {lab=lock_up}
-N 120 -350 120 -330 {lab=lock_up}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -300 0 0 {name=M3 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {1/0.5\nstatic only} 160 -522 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -380 0 0 {name=M3 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, static only} 145 -294 0 0 0.15 0.15 {}
-C {lab_pin.sym} 120 -300 0 1 {name=l6 lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=M1 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {1/0.5\nstatic only} 160 -422 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -380 0 0 {name=M1 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, clears the lock
-as rel_hv falls} 345 -294 0 0 0.15 0.15 {}
-C {lab_pin.sym} 280 -300 0 0 {name=l7 lab=rel_hv}
-C {lab_pin.sym} 320 -300 0 1 {name=l8 lab=vdda}
-N 320 -330 320 -480 {lab=vdda}
-N 120 -270 120 -250 {lab=lock_n}
-N 120 -250 320 -250 {lab=lock_n}
-N 320 -270 320 -250 {lab=lock_n}
-N 320 -250 320 -100 {lab=lock_n}
-N 320 -100 320 70 {lab=lock_n}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 100 0 0 {name=M4 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {1/0.5\nclears the lock as\nrel_hv falls} 460 -422 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 80 0 0 {name=M4 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, sets the lock
-within a gate delay of arm} 345 106 0 0 0.15 0.15 {}
-C {lab_pin.sym} 280 100 0 0 {name=l9 lab=rel_hv}
-C {lab_pin.sym} 320 100 0 1 {name=l10 lab=vss}
-N 320 130 320 150 {lab=lock_down}
-N 320 150 320 170 {lab=lock_down}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 200 0 0 {name=M5 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {1/0.5\nsets the lock\nwithin a gate\ndelay of arm} 460 38 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 180 0 0 {name=M5 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, sets the lock
-within a gate delay of arm} 345 206 0 0 0.15 0.15 {}
-C {lab_pin.sym} 280 200 0 0 {name=l11 lab=arm}
-C {lab_pin.sym} 320 200 0 1 {name=l12 lab=vss}
-N 320 230 320 300 {lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 200 0 0 {name=M6 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {1/0.5\nsets the lock\nwithin a gate\ndelay of arm} 460 138 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 180 0 0 {name=M6 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 0.5/0.5, holds the lock} 545 206 0 0 0.15 0.15 {}
-C {lab_pin.sym} 520 200 0 1 {name=l13 lab=vss}
-N 520 170 520 150 {lab=lock_down}
-N 520 150 320 150 {lab=lock_down}
-N 520 230 520 300 {lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -200 0 0 {name=M7 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {0.5/0.5\nholds the lock} 760 138 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -380 0 0 {name=M7 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, drives two gates} 745 -194 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 -200 0 1 {name=l14 lab=vdda}
-N 720 -230 720 -480 {lab=vdda}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 100 0 0 {name=M8 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {1/0.5\ndrives two gates} 1060 -422 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 80 0 0 {name=M8 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 0.5/0.5, drives two
-gates} 745 106 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 100 0 1 {name=l15 lab=vss}
-N 720 130 720 300 {lab=vss}
-N 720 -170 720 -40 {lab=lock}
-N 720 -40 720 20 {lab=lock}
-N 720 20 720 70 {lab=lock}
-N 680 -200 680 -100 {lab=lock_n}
-N 680 -100 680 100 {lab=lock_n}
-N 320 -100 680 -100 {lab=lock_n}
-N 720 20 480 20 {lab=lock}
-N 480 20 40 20 {lab=lock}
-N 40 20 40 -300 {lab=lock}
-N 40 -300 80 -300 {lab=lock}
-N 480 20 480 200 {lab=lock}
-N 120 -350 200 -350 {lab=lock_up}
-C {capa.sym} 200 -320 0 0 {name=cw_lock_up value=2f m=1}
-C {lab_pin.sym} 200 -290 0 1 {name=l16 lab=vss}
-N 400 -100 400 -80 {lab=lock_n}
-C {capa.sym} 400 -50 0 0 {name=cw_lock_n value=2f m=1}
-C {lab_pin.sym} 400 -20 0 1 {name=l17 lab=vss}
-N 520 150 580 150 {lab=lock_down}
-C {capa.sym} 580 180 0 0 {name=cw_lock_down value=2f m=1}
-C {lab_pin.sym} 580 210 0 1 {name=l18 lab=vss}
-N 720 -40 780 -40 {lab=lock}
-C {capa.sym} 780 -10 0 0 {name=cw_lock value=2f m=1}
-C {lab_pin.sym} 780 20 0 1 {name=l19 lab=vss}
-T {release, clear_n = !(rel_hv & lock_n)} 860 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -200 0 0 {name=M9 W=0.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {0.5/0.5\ndrives two gates} 1060 38 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -380 0 0 {name=M9 W=0.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 0.5/0.5, slow edge to
-limit the kick into q_n} 945 -194 0 0 0.15 0.15 {}
-C {lab_pin.sym} 880 -200 0 0 {name=l20 lab=rel_hv}
-C {lab_pin.sym} 920 -200 0 1 {name=l21 lab=vdda}
-N 920 -230 920 -480 {lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -200 0 0 {name=M10 W=0.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {0.5/0.5\nslow edge to limit\nthe kick into q_n} 1360 -422 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -380 0 0 {name=M10 W=0.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 0.5/0.5, slow edge to
-limit the kick into q_n} 1145 -194 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1120 -200 0 1 {name=l22 lab=vdda}
-N 1120 -230 1120 -480 {lab=vdda}
-N 920 -170 920 -150 {lab=clear_n}
-N 920 -150 1120 -150 {lab=clear_n}
-N 1120 -170 1120 -150 {lab=clear_n}
-N 1120 -150 1120 -60 {lab=clear_n}
-N 1120 -60 1120 70 {lab=clear_n}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 100 0 0 {name=M11 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {0.5/0.5\nslow edge to limit\nthe kick into q_n} 1660 -422 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 80 0 0 {name=M11 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 2/0.5, clear_n falls
-0.09 ns after rel_hv} 1145 106 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1080 100 0 0 {name=l23 lab=rel_hv}
-C {lab_pin.sym} 1120 100 0 1 {name=l24 lab=vss}
-N 1120 130 1120 150 {lab=clear_down}
-N 1120 150 1120 170 {lab=clear_down}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 200 0 0 {name=M12 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {2/0.5\nclear_n falls 0.09\nns after rel_hv} 1660 38 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 180 0 0 {name=M12 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 2/0.5, clear_n falls
-0.09 ns after rel_hv} 1145 206 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1120 200 0 1 {name=l25 lab=vss}
-N 1120 230 1120 300 {lab=vss}
-N 680 -100 1060 -100 {lab=lock_n}
-N 1080 -200 1060 -200 {lab=lock_n}
-N 1060 -200 1060 -100 {lab=lock_n}
-N 1060 -100 1060 200 {lab=lock_n}
-N 1060 200 1080 200 {lab=lock_n}
-N 1120 150 1180 150 {lab=clear_down}
-C {capa.sym} 1180 180 0 0 {name=cw_clear_down value=2f m=1}
-C {lab_pin.sym} 1180 210 0 1 {name=l26 lab=vss}
-T {q latch, q = (cmp & arm) | pd_hv | (q & clear_n)} 1260 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -400 0 0 {name=M13 W=8 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {2/0.5\nclear_n falls 0.09\nns after rel_hv} 1660 138 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -480 0 0 {name=M13 W=8 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 8/0.5, release pull-up,
-source at vdda to halve its
-charge injection} 1345 -394 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1320 -400 0 1 {name=l27 lab=vdda}
-N 1320 -430 1320 -480 {lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -400 0 0 {name=M14 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {8/0.5\nrelease pull-up,\nsource at vdda to\nhalve its charge\ninjection} 1960 -522 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -380 0 0 {name=M15 W=8 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 2/0.5, holds q_n high
-while armed} 1545 -394 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 -400 0 1 {name=l28 lab=vdda}
-N 1520 -430 1520 -480 {lab=vdda}
-N 1320 -370 1320 -350 {lab=q_up1}
-N 1320 -350 1520 -350 {lab=q_up1}
-N 1520 -370 1520 -350 {lab=q_up1}
-N 1320 -350 1320 -330 {lab=q_up1}
-N 1520 -350 1520 -330 {lab=q_up1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -300 0 0 {name=M15 W=8 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {8/0.5\nrelease pull-up,\nstack of three} 1960 -422 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -280 0 0 {name=M17 W=8 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 8/0.5, release pull-up,
-stack of three} 1345 -294 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1280 -300 0 0 {name=l29 lab=arm}
-C {lab_pin.sym} 1320 -300 0 1 {name=l30 lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -300 0 0 {name=M16 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {8/0.5\nrelease pull-up,\nq_n at vdda/2 0.45\nns after clear_n} 1960 -322 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 80 0 0 {name=M18 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 2/0.5, holds q_n high
-while armed} 1545 -294 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1480 -300 0 0 {name=l31 lab=cmp}
-C {lab_pin.sym} 1520 -300 0 1 {name=l32 lab=vdda}
-N 1320 -270 1320 -250 {lab=q_up2}
-N 1320 -250 1520 -250 {lab=q_up2}
-N 1520 -270 1520 -250 {lab=q_up2}
-N 1520 -250 1520 -230 {lab=q_up2}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -200 0 0 {name=M17 W=8 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {4/0.5\nset path, q_n at\nvdda/2 0.18 ns\nafter cmp} 1960 38 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 180 0 0 {name=M19 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 8/0.5, release pull-up,
-q_n at vdda/2 0.45 ns after
-clear_n} 1545 -194 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1480 -200 0 0 {name=l33 lab=pd_hv}
-C {lab_pin.sym} 1520 -200 0 1 {name=l34 lab=vdda}
-N 1520 -170 1520 40 {lab=q_n}
-N 1520 40 1520 70 {lab=q_n}
-N 1320 70 1320 40 {lab=q_n}
-N 1320 40 1520 40 {lab=q_n}
-N 1520 40 1600 40 {lab=q_n}
-N 1600 40 1720 40 {lab=q_n}
-N 1720 40 1880 40 {lab=q_n}
-N 1720 40 1720 70 {lab=q_n}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 100 0 0 {name=M18 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {4/0.5\nset path, q_n at\nvdda/2 0.18 ns\nafter cmp} 1960 138 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -480 0 0 {name=M14 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 4/0.5, set path, q_n at
-vdda/2 0.18 ns after cmp} 1345 106 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1280 100 0 0 {name=l35 lab=cmp}
-C {lab_pin.sym} 1320 100 0 1 {name=l36 lab=vss}
-N 1320 130 1320 150 {lab=q_set}
-N 1320 150 1320 170 {lab=q_set}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 200 0 0 {name=M19 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {2/0.5\nholds q_n high\nwhile armed} 2260 -522 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -380 0 0 {name=M16 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 4/0.5, set path, q_n at
-vdda/2 0.18 ns after cmp} 1345 206 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1280 200 0 0 {name=l37 lab=arm}
-C {lab_pin.sym} 1320 200 0 1 {name=l38 lab=vss}
-N 1320 230 1320 300 {lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 100 0 0 {name=M20 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {2/0.5\nholds q_n high\nwhile armed} 2260 -422 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 80 0 0 {name=M20 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, power-down set,
-not timed} 1545 106 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1480 100 0 0 {name=l39 lab=pd_hv}
-C {lab_pin.sym} 1520 100 0 1 {name=l40 lab=vss}
-N 1520 130 1520 300 {lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 100 0 0 {name=M21 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {1/0.5\npower-down set,\nnot timed} 2260 38 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 80 0 0 {name=M21 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, holds q} 1745 106 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1720 100 0 1 {name=l41 lab=vss}
-N 1720 130 1720 150 {lab=q_hold}
-N 1720 150 1720 170 {lab=q_hold}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 200 0 0 {name=M22 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {1/0.5\nholds the latch\nuntil the release} 2560 38 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 180 0 0 {name=M22 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, holds q} 1745 206 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1720 200 0 1 {name=l42 lab=vss}
-N 1720 230 1720 300 {lab=vss}
-N 1120 -60 1200 -60 {lab=clear_n}
-N 1200 -60 1640 -60 {lab=clear_n}
-N 1200 -60 1200 -120 {lab=clear_n}
-N 1200 -120 1200 -300 {lab=clear_n}
-N 1200 -300 1200 -400 {lab=clear_n}
-N 1200 -400 1280 -400 {lab=clear_n}
-N 1200 -120 3080 -120 {lab=clear_n}
-N 1640 -60 1640 200 {lab=clear_n}
-N 1640 200 1680 200 {lab=clear_n}
-N 1400 -20 1660 -20 {lab=q_latch}
-N 1660 -20 1920 -20 {lab=q_latch}
-N 1400 -20 1400 -400 {lab=q_latch}
-N 1400 -400 1480 -400 {lab=q_latch}
-N 1660 -20 1660 100 {lab=q_latch}
-N 1660 100 1680 100 {lab=q_latch}
-N 1200 -300 1160 -300 {lab=clear_n}
-C {capa.sym} 1160 -270 0 0 {name=cw_clear_n value=2f m=1}
-C {lab_pin.sym} 1160 -240 0 1 {name=l43 lab=vss}
-N 1520 -350 1580 -350 {lab=q_up1}
-C {capa.sym} 1580 -320 0 0 {name=cw_q_up1 value=2f m=1}
-C {lab_pin.sym} 1580 -290 0 1 {name=l44 lab=vss}
-N 1520 -250 1600 -250 {lab=q_up2}
-C {capa.sym} 1600 -220 0 0 {name=cw_q_up2 value=2f m=1}
-C {lab_pin.sym} 1600 -190 0 1 {name=l45 lab=vss}
-N 1320 150 1380 150 {lab=q_set}
-C {capa.sym} 1380 180 0 0 {name=cw_q_set value=2f m=1}
-C {lab_pin.sym} 1380 210 0 1 {name=l46 lab=vss}
-N 1720 150 1780 150 {lab=q_hold}
-C {capa.sym} 1780 180 0 0 {name=cw_q_hold value=2f m=1}
-C {lab_pin.sym} 1780 210 0 1 {name=l47 lab=vss}
-N 1600 40 1600 70 {lab=q_n}
-C {capa.sym} 1600 100 0 0 {name=cw_q_n value=10f m=1}
-C {lab_pin.sym} 1600 130 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -200 0 0 {name=M23 W=3 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {1/0.5\nholds the latch\nuntil the release} 2560 138 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -380 0 0 {name=M23 W=3 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 3/0.5, hold and arm
-gates} 1945 -194 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1920 -200 0 1 {name=l49 lab=vdda}
-N 1920 -230 1920 -480 {lab=vdda}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 100 0 0 {name=M24 W=1.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {3/0.5\nhold and arm gates} 2860 -422 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 80 0 0 {name=M24 W=1.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1.5/0.5, hold and arm
-gates} 1945 106 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1920 100 0 1 {name=l50 lab=vss}
-N 1920 130 1920 300 {lab=vss}
-N 1920 -170 1920 -60 {lab=q_latch}
-N 1920 -60 1920 -20 {lab=q_latch}
-N 1920 -20 1920 70 {lab=q_latch}
-N 1880 -200 1880 40 {lab=q_n}
-N 1880 40 1880 100 {lab=q_n}
-N 1880 100 1880 180 {lab=q_n}
-N 1880 180 2000 180 {lab=q_n}
-N 1920 -60 1980 -60 {lab=q_latch}
-C {capa.sym} 1980 -30 0 0 {name=cw_q_latch value=2f m=1}
-C {lab_pin.sym} 1980 0 0 1 {name=l51 lab=vss}
-T {arm flag, arm = !(q | pd_hv | (cmp & arm_n))} 2060 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -400 0 0 {name=M25 W=6 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {1.5/0.5\nhold and arm gates} 2860 38 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 -480 0 0 {name=M25 W=6 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 6/0.5, arm rise, stack
-of three} 2145 -394 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 -400 0 1 {name=l52 lab=vdda}
-N 2120 -430 2120 -480 {lab=vdda}
-N 2120 -370 2120 -350 {lab=arm_up1}
-N 2120 -350 2120 -330 {lab=arm_up1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -300 0 0 {name=M26 W=6 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {6/0.5\narm rise, stack of\nthree} 3160 -522 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 -380 0 0 {name=M26 W=6 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 6/0.5, arm rise, stack
-of three} 2145 -294 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2080 -300 0 0 {name=l53 lab=pd_hv}
-C {lab_pin.sym} 2120 -300 0 1 {name=l54 lab=vdda}
-N 2120 -270 2120 -250 {lab=arm_up2}
-N 2120 -250 2120 -230 {lab=arm_up2}
-N 2120 -250 2320 -250 {lab=arm_up2}
-N 2320 -250 2500 -250 {lab=arm_up2}
-N 2500 -250 2720 -250 {lab=arm_up2}
-N 2720 -250 2720 -230 {lab=arm_up2}
-N 2320 -250 2320 -230 {lab=arm_up2}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -200 0 0 {name=M27 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {6/0.5\narm rise, stack of\nthree} 3160 -422 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 -280 0 0 {name=M27 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 4/0.5, arm rise, small
-to spare the comparator} 2145 -194 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2080 -200 0 0 {name=l55 lab=cmp}
-C {lab_pin.sym} 2120 -200 0 1 {name=l56 lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 -200 0 0 {name=M28 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {4/0.5\narm rise, small to\nspare the\ncomparator} 3160 -322 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 80 0 0 {name=M29 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, static only} 2345 -194 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2320 -200 0 1 {name=l57 lab=vdda}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 -200 0 0 {name=M35 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {2/0.5\nclears arm as the\nlatch sets} 3160 38 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 -280 0 0 {name=M28 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 0.42/0.5, ties arm_up2
-to vss in power-down, where
-M27 alone leaves it a PMOS
-threshold up} 2745 -194 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2680 -200 0 0 {name=l58 lab=pd_hv}
-C {lab_pin.sym} 2720 -200 0 1 {name=l59 lab=vss}
-N 2720 -170 2720 300 {lab=vss}
-N 2120 -170 2120 -150 {lab=arm}
-N 2120 -150 2320 -150 {lab=arm}
-N 2320 -170 2320 -150 {lab=arm}
-N 2320 -150 2320 40 {lab=arm}
-N 2120 70 2120 40 {lab=arm}
-N 2120 40 2320 40 {lab=arm}
-N 2320 40 2520 40 {lab=arm}
-N 2520 40 2600 40 {lab=arm}
-N 2600 40 2880 40 {lab=arm}
-N 2320 40 2320 70 {lab=arm}
-N 2520 40 2520 70 {lab=arm}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 100 0 0 {name=M29 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {1/0.5\nstatic only} 3460 -322 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 80 0 0 {name=M30 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 2/0.5, clears arm as q
-sets} 2145 106 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 100 0 1 {name=l60 lab=vss}
-N 2120 130 2120 300 {lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 100 0 0 {name=M30 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {1/0.5\npower-down clear} 3460 38 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 80 0 0 {name=M31 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, power-down clear} 2345 106 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2280 100 0 0 {name=l61 lab=pd_hv}
-C {lab_pin.sym} 2320 100 0 1 {name=l62 lab=vss}
-N 2320 130 2320 300 {lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 100 0 0 {name=M31 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {0.5/0.5\nstatic only} 3760 38 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 180 0 0 {name=M32 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 0.5/0.5, static only} 2545 106 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2480 100 0 0 {name=l63 lab=cmp}
-C {lab_pin.sym} 2520 100 0 1 {name=l64 lab=vss}
-N 2520 130 2520 150 {lab=arm_down}
-N 2520 150 2520 170 {lab=arm_down}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 200 0 0 {name=M32 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {0.5/0.5\nstatic only} 3760 138 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 80 0 0 {name=M35 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 0.5/0.5, static only} 2545 206 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2520 200 0 1 {name=l65 lab=vss}
-N 2520 230 2520 300 {lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2900 -200 0 0 {name=M33 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {0.42/0.5\nties arm_up2 to\nvss in power-down,\nwhere M27 alone\nleaves it a PMOS\nthreshold up} 4060 38 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 -380 0 0 {name=M33 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, drives two small
-gates} 2945 -194 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2920 -200 0 1 {name=l66 lab=vdda}
-N 2920 -230 2920 -480 {lab=vdda}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 100 0 0 {name=M34 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {1/0.5\ndrives two small\ngates} 4360 -422 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4300 80 0 0 {name=M34 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 0.5/0.5, drives two
-small gates} 2945 106 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2920 100 0 1 {name=l67 lab=vss}
-N 2920 130 2920 300 {lab=vss}
-N 2880 -200 2880 40 {lab=arm}
-N 2880 40 2880 100 {lab=arm}
-N 2880 40 3000 40 {lab=arm}
-N 2920 -170 2920 -60 {lab=arm_n}
-N 2920 -60 2920 0 {lab=arm_n}
-N 2920 0 2920 70 {lab=arm_n}
-N 2920 0 2460 0 {lab=arm_n}
-N 2460 0 2260 0 {lab=arm_n}
-N 2260 0 2260 -200 {lab=arm_n}
-N 2260 -200 2280 -200 {lab=arm_n}
-N 2460 0 2460 200 {lab=arm_n}
-N 2460 200 2480 200 {lab=arm_n}
-N 1920 -20 2040 -20 {lab=q_latch}
-N 2080 -400 2040 -400 {lab=q_latch}
-N 2040 -400 2040 -20 {lab=q_latch}
-N 2040 -20 2040 100 {lab=q_latch}
-N 2040 100 2080 100 {lab=q_latch}
-N 2120 -350 2180 -350 {lab=arm_up1}
-C {capa.sym} 2180 -320 0 0 {name=cw_arm_up1 value=2f m=1}
-C {lab_pin.sym} 2180 -290 0 1 {name=l68 lab=vss}
-N 2500 -250 2500 -230 {lab=arm_up2}
-C {capa.sym} 2500 -200 0 0 {name=cw_arm_up2 value=2f m=1}
-C {lab_pin.sym} 2500 -170 0 1 {name=l69 lab=vss}
-N 2600 40 2600 60 {lab=arm}
-C {capa.sym} 2600 90 0 0 {name=cw_arm value=10f m=1}
-C {lab_pin.sym} 2600 120 0 1 {name=l70 lab=vss}
-N 2520 150 2580 150 {lab=arm_down}
-C {capa.sym} 2580 180 0 0 {name=cw_arm_down value=2f m=1}
-C {lab_pin.sym} 2580 210 0 1 {name=l71 lab=vss}
-N 2920 -60 2980 -60 {lab=arm_n}
-C {capa.sym} 2980 -30 0 0 {name=cw_arm_n value=2f m=1}
-C {lab_pin.sym} 2980 0 0 1 {name=l72 lab=vss}
-T {q output, q = !(q_n | clear), clear = !clear_n} 3060 -620 0 0 0.3 0.3 {}
-T {q follows clear rather than rel_hv, so the edge of rel_hv at the end of a locked
-release cannot couple into q.} 3060 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 -200 0 0 {name=M36 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {0.5/0.5\ndrives two small\ngates} 4360 38 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4600 -380 0 0 {name=M36 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 4/0.5, clear rises 0.14
-ns after clear_n at ss} 3145 -194 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3120 -200 0 1 {name=l73 lab=vdda}
-N 3120 -230 3120 -480 {lab=vdda}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 100 0 0 {name=M37 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {4/0.5\nclear rises 0.14\nns after clear_n\nat ss} 4660 -422 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4600 80 0 0 {name=M37 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, end of a
-release, not timed} 3145 106 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3120 100 0 1 {name=l74 lab=vss}
-N 3120 130 3120 300 {lab=vss}
-N 3080 -200 3080 -120 {lab=clear_n}
-N 3080 -120 3080 100 {lab=clear_n}
-N 3120 -170 3120 -20 {lab=clear}
-N 3120 -20 3120 70 {lab=clear}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -300 0 0 {name=M38 W=6 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {1/0.5\nend of a release,\nnot timed} 4660 38 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4900 -480 0 0 {name=M38 W=6 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 6/0.5, q rise after a
-photon, stack of two} 3345 -294 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3320 -300 0 1 {name=l75 lab=vdda}
-N 3320 -330 3320 -480 {lab=vdda}
-N 3320 -270 3320 -250 {lab=q_up3}
-N 3320 -250 3320 -230 {lab=q_up3}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -200 0 0 {name=M39 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {6/0.5\nq rise after a\nphoton, stack of\ntwo} 4960 -522 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4900 -380 0 0 {name=M39 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 4/0.5, q rise after a
-photon, small to spare q_n} 3345 -194 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3280 -200 0 0 {name=l76 lab=q_n}
-C {lab_pin.sym} 3320 -200 0 1 {name=l77 lab=vdda}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 100 0 0 {name=M40 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {4/0.5\nq rise after a\nphoton, small to\nspare q_n} 4960 -422 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4900 80 0 0 {name=M40 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 1/0.5, holds q low
-while q_n is high} 3345 106 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3280 100 0 0 {name=l78 lab=q_n}
-C {lab_pin.sym} 3320 100 0 1 {name=l79 lab=vss}
-N 3320 130 3320 300 {lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 100 0 0 {name=M41 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {1/0.5\nholds q low while\nq_n is high} 4960 38 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5200 80 0 0 {name=M41 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W/L 4/0.5, q falls 0.14 ns
-after clear at ss} 3645 106 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3620 100 0 1 {name=l80 lab=vss}
-N 3620 130 3620 300 {lab=vss}
-N 3320 -170 3320 40 {lab=q}
-N 3320 40 3320 70 {lab=q}
-N 3320 40 3620 40 {lab=q}
-N 3620 40 3620 70 {lab=q}
-N 3620 40 3760 40 {lab=q}
-N 3760 40 3900 40 {lab=q}
-N 3120 -20 3200 -20 {lab=clear}
-N 3200 -20 3540 -20 {lab=clear}
-N 3540 -20 3540 100 {lab=clear}
-N 3540 100 3580 100 {lab=clear}
-N 3200 -20 3200 -140 {lab=clear}
-N 3200 -140 3200 -300 {lab=clear}
-N 3200 -300 3280 -300 {lab=clear}
-N 3200 -140 3240 -140 {lab=clear}
-C {capa.sym} 3240 -110 0 0 {name=cw_clear value=2f m=1}
-C {lab_pin.sym} 3240 -80 0 1 {name=l81 lab=vss}
-N 3320 -250 3520 -250 {lab=q_up3}
-C {capa.sym} 3520 -220 0 0 {name=cw_q_up3 value=2f m=1}
-C {lab_pin.sym} 3520 -190 0 1 {name=l82 lab=vss}
-N 3760 40 3760 70 {lab=q}
-C {capa.sym} 3760 100 0 0 {name=cw_q value=10f m=1}
-C {lab_pin.sym} 3760 130 0 1 {name=l83 lab=vss}
-C {lab_wire.sym} 160 -350 0 0 {name=l84 sig_type=std_logic lab=lock_up}
-C {lab_wire.sym} 500 -100 0 0 {name=l85 sig_type=std_logic lab=lock_n}
-C {lab_wire.sym} 400 150 0 0 {name=l86 sig_type=std_logic lab=lock_down}
-C {lab_wire.sym} 200 20 0 0 {name=l87 sig_type=std_logic lab=lock}
-C {lab_wire.sym} 1280 -60 0 0 {name=l88 sig_type=std_logic lab=clear_n}
-C {lab_wire.sym} 1150 150 0 0 {name=l89 sig_type=std_logic lab=clear_down}
-C {lab_wire.sym} 1460 -350 0 0 {name=l90 sig_type=std_logic lab=q_up1}
-C {lab_wire.sym} 1460 -250 0 0 {name=l91 sig_type=std_logic lab=q_up2}
-C {lab_wire.sym} 1350 150 0 0 {name=l92 sig_type=std_logic lab=q_set}
-C {lab_wire.sym} 1750 150 0 0 {name=l93 sig_type=std_logic lab=q_hold}
-C {lab_wire.sym} 1460 -20 0 0 {name=l94 sig_type=std_logic lab=q_latch}
-C {lab_wire.sym} 2150 -350 0 0 {name=l95 sig_type=std_logic lab=arm_up1}
-C {lab_wire.sym} 2420 -250 0 0 {name=l96 sig_type=std_logic lab=arm_up2}
-C {lab_wire.sym} 2550 150 0 0 {name=l97 sig_type=std_logic lab=arm_down}
-C {lab_wire.sym} 2640 0 0 0 {name=l98 sig_type=std_logic lab=arm_n}
-C {lab_wire.sym} 3420 -20 0 0 {name=l99 sig_type=std_logic lab=clear}
-C {lab_wire.sym} 3420 -250 0 0 {name=l100 sig_type=std_logic lab=q_up3}
+T {4/0.5\nq falls 0.14 ns\nafter clear at ss} 5260 38 0 0 0.2 0.2 {}
+C {capa.sym} -420 510 0 0 {name=cw_rel_hv value=10f m=1}
+C {capa.sym} -340 510 0 0 {name=cw_cmp value=10f m=1}
+C {capa.sym} -260 510 0 0 {name=cw_pd_hv value=10f m=1}
+C {capa.sym} 285 510 0 0 {name=cw_lock_up value=2f m=1}
+C {capa.sym} 1185 510 0 0 {name=cw_lock_n value=2f m=1}
+C {capa.sym} 585 510 0 0 {name=cw_lock_down value=2f m=1}
+C {capa.sym} 885 510 0 0 {name=cw_lock value=2f m=1}
+C {capa.sym} 1785 510 0 0 {name=cw_clear_down value=2f m=1}
+C {capa.sym} 1865 510 0 0 {name=cw_clear_n value=2f m=1}
+C {capa.sym} 2385 510 0 0 {name=cw_q_up1 value=2f m=1}
+C {capa.sym} 2465 510 0 0 {name=cw_q_up2 value=2f m=1}
+C {capa.sym} 2085 510 0 0 {name=cw_q_set value=2f m=1}
+C {capa.sym} 2685 510 0 0 {name=cw_q_hold value=2f m=1}
+C {capa.sym} 2765 510 0 0 {name=cw_q_n value=10f m=1}
+C {capa.sym} 2985 510 0 0 {name=cw_q_latch value=2f m=1}
+C {capa.sym} 3285 510 0 0 {name=cw_arm_up1 value=2f m=1}
+C {capa.sym} 4185 510 0 0 {name=cw_arm_up2 value=2f m=1}
+C {capa.sym} 4265 510 0 0 {name=cw_arm value=10f m=1}
+C {capa.sym} 3885 510 0 0 {name=cw_arm_down value=2f m=1}
+C {capa.sym} 4485 510 0 0 {name=cw_arm_n value=2f m=1}
+C {capa.sym} 4785 510 0 0 {name=cw_clear value=2f m=1}
+C {capa.sym} 5085 510 0 0 {name=cw_q_up3 value=2f m=1}
+C {capa.sym} 5385 510 0 0 {name=cw_q value=10f m=1}
+N -500 -600 5500 -600 {}
+N -500 600 5500 600 {}
+N -420 300 -420 480 {}
+N -420 540 -420 600 {}
+N -340 340 -340 480 {}
+N -340 540 -340 600 {}
+N -260 380 -260 480 {}
+N -260 540 -260 600 {}
+N 120 -510 120 -600 {}
+N 420 -410 420 -600 {}
+N 420 210 420 600 {}
+N 720 210 720 600 {}
+N 1020 -410 1020 -600 {}
+N 1020 110 1020 600 {}
+N 120 -450 120 -410 {}
+N 120 -350 120 -310 {}
+N 120 -310 420 -310 {}
+N 420 -350 420 50 {}
+N 420 110 420 150 {}
+N 420 130 720 130 {}
+N 720 130 720 150 {}
+N 1020 -350 1020 50 {}
+N 980 -380 980 80 {}
+N 120 -480 150 -480 {}
+N 150 -480 150 -600 {}
+N 120 -380 150 -380 {}
+N 150 -380 150 -480 {}
+N 420 -380 450 -380 {}
+N 450 -380 450 -600 {}
+N 420 80 450 80 {}
+N 450 80 450 600 {}
+N 420 180 450 180 {}
+N 450 180 450 80 {}
+N 720 180 750 180 {}
+N 750 180 750 600 {}
+N 1020 -380 1050 -380 {}
+N 1050 -380 1050 -600 {}
+N 1020 80 1050 80 {}
+N 1050 80 1050 600 {}
+N 380 -380 380 80 {}
+N 380 80 340 80 {}
+N 340 80 340 300 {}
+N 380 180 360 180 {}
+N 360 180 360 420 {}
+N 80 -480 40 -480 {}
+N 40 -480 40 420 {}
+N 80 -380 60 -380 {}
+N 60 -380 60 -60 {}
+N 680 180 660 180 {}
+N 660 180 660 -60 {}
+N 120 -430 285 -430 {}
+N 285 -430 285 480 {}
+N 285 540 285 600 {}
+N 1185 -180 1185 480 {}
+N 1185 540 1185 600 {}
+N 720 130 585 130 {}
+N 585 130 585 480 {}
+N 585 540 585 600 {}
+N 885 -60 885 480 {}
+N 885 540 885 600 {}
+N 1320 -410 1320 -600 {}
+N 1620 -410 1620 -600 {}
+N 1620 210 1620 600 {}
+N 1320 -350 1320 -310 {}
+N 1320 -310 1620 -310 {}
+N 1620 -350 1620 50 {}
+N 1620 110 1620 150 {}
+N 1320 -380 1350 -380 {}
+N 1350 -380 1350 -600 {}
+N 1620 -380 1650 -380 {}
+N 1650 -380 1650 -600 {}
+N 1620 80 1650 80 {}
+N 1650 80 1650 600 {}
+N 1620 180 1650 180 {}
+N 1650 180 1650 80 {}
+N 1280 -380 1260 -380 {}
+N 1260 -380 1260 300 {}
+N 1580 -380 1560 -380 {}
+N 1560 -380 1560 180 {}
+N 1560 180 1580 180 {}
+N 1580 80 1520 80 {}
+N 1520 80 1520 300 {}
+N 1620 130 1785 130 {}
+N 1785 130 1785 480 {}
+N 1785 540 1785 600 {}
+N 1865 -140 1865 480 {}
+N 1865 540 1865 600 {}
+N 1920 -510 1920 -600 {}
+N 2220 -510 2220 -600 {}
+N 1920 210 1920 600 {}
+N 2220 110 2220 600 {}
+N 2520 210 2520 600 {}
+N 1920 -450 1920 -410 {}
+N 2220 -450 2220 -410 {}
+N 1920 -430 2220 -430 {}
+N 1920 -350 1920 -310 {}
+N 2220 -350 2220 -330 {}
+N 2220 -330 1920 -330 {}
+N 1920 -250 1920 50 {}
+N 1920 110 1920 150 {}
+N 2520 110 2520 150 {}
+N 2220 -20 2220 50 {}
+N 2520 -20 2520 50 {}
+N 1920 -480 1950 -480 {}
+N 1950 -480 1950 -600 {}
+N 1920 -380 1950 -380 {}
+N 1950 -380 1950 -480 {}
+N 1920 -280 1950 -280 {}
+N 1950 -280 1950 -380 {}
+N 1920 80 1950 80 {}
+N 1950 80 1950 600 {}
+N 1920 180 1950 180 {}
+N 1950 180 1950 80 {}
+N 2220 -480 2250 -480 {}
+N 2250 -480 2250 -600 {}
+N 2220 -380 2250 -380 {}
+N 2250 -380 2250 -480 {}
+N 2220 80 2250 80 {}
+N 2250 80 2250 600 {}
+N 2520 80 2550 80 {}
+N 2550 80 2550 600 {}
+N 2520 180 2550 180 {}
+N 2550 180 2550 80 {}
+N 1880 -480 1800 -480 {}
+N 1800 -480 1800 -140 {}
+N 1880 -380 1820 -380 {}
+N 1820 -380 1820 180 {}
+N 1820 180 1880 180 {}
+N 1820 180 1820 420 {}
+N 1880 -280 1840 -280 {}
+N 1840 -280 1840 380 {}
+N 1880 80 1780 80 {}
+N 1780 80 1780 340 {}
+N 2180 -480 2120 -480 {}
+N 2120 -480 2120 -80 {}
+N 2180 -380 2140 -380 {}
+N 2140 -380 2140 340 {}
+N 2180 80 2160 80 {}
+N 2160 80 2160 380 {}
+N 2480 80 2460 80 {}
+N 2460 80 2460 -80 {}
+N 2480 180 2440 180 {}
+N 2440 180 2440 -140 {}
+N 2220 -430 2385 -430 {}
+N 2385 -430 2385 480 {}
+N 2385 540 2385 600 {}
+N 2220 -330 2465 -330 {}
+N 2465 -330 2465 480 {}
+N 2465 540 2465 600 {}
+N 1920 130 2085 130 {}
+N 2085 130 2085 480 {}
+N 2085 540 2085 600 {}
+N 2520 130 2685 130 {}
+N 2685 130 2685 480 {}
+N 2685 540 2685 600 {}
+N 2820 -410 2820 -600 {}
+N 2820 110 2820 600 {}
+N 2820 -350 2820 50 {}
+N 2780 -380 2780 80 {}
+N 2820 -380 2850 -380 {}
+N 2850 -380 2850 -600 {}
+N 2820 80 2850 80 {}
+N 2850 80 2850 600 {}
+N 2765 -20 2765 480 {}
+N 2765 540 2765 600 {}
+N 2985 -80 2985 480 {}
+N 2985 540 2985 600 {}
+N 3120 -510 3120 -600 {}
+N 3120 110 3120 600 {}
+N 3420 110 3420 600 {}
+N 3720 210 3720 600 {}
+N 4020 110 4020 600 {}
+N 4320 -410 4320 -600 {}
+N 4320 110 4320 600 {}
+N 3120 -450 3120 -410 {}
+N 3120 -350 3120 -310 {}
+N 3120 -330 3420 -330 {}
+N 3420 -330 3420 -310 {}
+N 3420 -330 4020 -330 {}
+N 4020 -330 4020 50 {}
+N 3120 -250 3120 50 {}
+N 3420 -250 3420 50 {}
+N 3120 -220 3420 -220 {}
+N 3720 20 3720 50 {}
+N 4280 -380 4280 80 {}
+N 4240 20 4240 420 {}
+N 3720 110 3720 150 {}
+N 4320 -350 4320 50 {}
+N 3120 -480 3150 -480 {}
+N 3150 -480 3150 -600 {}
+N 3120 -380 3150 -380 {}
+N 3150 -380 3150 -480 {}
+N 3120 -280 3150 -280 {}
+N 3150 -280 3150 -380 {}
+N 3420 -280 3450 -280 {}
+N 3450 -280 3450 -600 {}
+N 3120 80 3150 80 {}
+N 3150 80 3150 600 {}
+N 3420 80 3450 80 {}
+N 3450 80 3450 600 {}
+N 3720 80 3750 80 {}
+N 3750 80 3750 600 {}
+N 3720 180 3750 180 {}
+N 3750 180 3750 80 {}
+N 4020 80 4050 80 {}
+N 4050 80 4050 600 {}
+N 4320 -380 4350 -380 {}
+N 4350 -380 4350 -600 {}
+N 4320 80 4350 80 {}
+N 4350 80 4350 600 {}
+N 3080 -480 3020 -480 {}
+N 3020 -480 3020 80 {}
+N 3020 80 3080 80 {}
+N 3080 -380 3060 -380 {}
+N 3060 -380 3060 380 {}
+N 3080 -280 3040 -280 {}
+N 3040 -280 3040 340 {}
+N 3380 -280 3360 -280 {}
+N 3360 -280 3360 -100 {}
+N 3380 80 3340 80 {}
+N 3340 80 3340 380 {}
+N 3680 80 3640 80 {}
+N 3640 80 3640 340 {}
+N 3680 180 3660 180 {}
+N 3660 180 3660 -100 {}
+N 3980 80 3960 80 {}
+N 3960 80 3960 380 {}
+N 3120 -430 3285 -430 {}
+N 3285 -430 3285 480 {}
+N 3285 540 3285 600 {}
+N 4020 -270 4185 -270 {}
+N 4185 -270 4185 480 {}
+N 4185 540 4185 600 {}
+N 4265 20 4265 480 {}
+N 4265 540 4265 600 {}
+N 3720 130 3885 130 {}
+N 3885 130 3885 480 {}
+N 3885 540 3885 600 {}
+N 4485 -100 4485 480 {}
+N 4485 540 4485 600 {}
+N 4620 -410 4620 -600 {}
+N 4620 110 4620 600 {}
+N 4920 -510 4920 -600 {}
+N 4920 110 4920 600 {}
+N 5220 110 5220 600 {}
+N 4620 -350 4620 50 {}
+N 4580 -380 4580 80 {}
+N 4920 -450 4920 -410 {}
+N 4920 -350 4920 50 {}
+N 5220 20 5220 50 {}
+N 5440 20 5440 80 {}
+N 5440 80 5500 80 {}
+N 4620 -380 4650 -380 {}
+N 4650 -380 4650 -600 {}
+N 4620 80 4650 80 {}
+N 4650 80 4650 600 {}
+N 4920 -480 4950 -480 {}
+N 4950 -480 4950 -600 {}
+N 4920 -380 4950 -380 {}
+N 4950 -380 4950 -480 {}
+N 4920 80 4950 80 {}
+N 4950 80 4950 600 {}
+N 5220 80 5250 80 {}
+N 5250 80 5250 600 {}
+N 4880 -480 4820 -480 {}
+N 4820 -480 4820 -80 {}
+N 4880 -380 4860 -380 {}
+N 4860 -380 4860 80 {}
+N 4860 80 4880 80 {}
+N 5180 80 5160 80 {}
+N 5160 80 5160 -80 {}
+N 4785 -80 4785 480 {}
+N 4785 540 4785 600 {}
+N 4920 -430 5085 -430 {}
+N 5085 -430 5085 480 {}
+N 5085 540 5085 600 {}
+N 5385 20 5385 480 {}
+N 5385 540 5385 600 {}
+N 60 -60 660 -60 {}
+N 660 -60 885 -60 {}
+N 885 -60 1020 -60 {}
+N 420 -180 980 -180 {}
+N 980 -180 1185 -180 {}
+N 1185 -180 1560 -180 {}
+N 1620 -140 1800 -140 {}
+N 1800 -140 1865 -140 {}
+N 1865 -140 2440 -140 {}
+N 2440 -140 4580 -140 {}
+N 1920 -20 2220 -20 {}
+N 2220 -20 2520 -20 {}
+N 2520 -20 2765 -20 {}
+N 2765 -20 2780 -20 {}
+N 2780 -20 4860 -20 {}
+N 4860 -20 5500 -20 {}
+N 2120 -80 2460 -80 {}
+N 2460 -80 2820 -80 {}
+N 2820 -80 2985 -80 {}
+N 2985 -80 3020 -80 {}
+N 3420 20 3720 20 {}
+N 3720 20 4240 20 {}
+N 4240 20 4265 20 {}
+N 4265 20 4280 20 {}
+N 3360 -100 3660 -100 {}
+N 3660 -100 4320 -100 {}
+N 4320 -100 4485 -100 {}
+N 4920 20 5220 20 {}
+N 5220 20 5385 20 {}
+N 5385 20 5440 20 {}
+N 4620 -80 4785 -80 {}
+N 4785 -80 4820 -80 {}
+N 4820 -80 5160 -80 {}
+N -500 300 -420 300 {}
+N -420 300 340 300 {}
+N 340 300 1260 300 {}
+N 1260 300 1520 300 {}
+N -500 340 -340 340 {}
+N -340 340 1780 340 {}
+N 1780 340 2140 340 {}
+N 2140 340 3040 340 {}
+N 3040 340 3640 340 {}
+N -500 380 -260 380 {}
+N -260 380 1840 380 {}
+N 1840 380 2160 380 {}
+N 2160 380 3060 380 {}
+N 3060 380 3340 380 {}
+N 3340 380 3960 380 {}
+N 40 420 360 420 {}
+N 360 420 1820 420 {}
+N 1820 420 4240 420 {}
+N 4240 420 5500 420 {}
