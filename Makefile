@@ -63,7 +63,7 @@ test: all measure-test logic-test
 
 # Run the block benches once at each crossing, outside CI
 CROSSINGS := ss_hot_low ff_hot_low fs_cold_high sf_cold_low ss_low_passives ff_high_passives
-CROSSING_BENCHES := bias_gen comparator startup quench_latch anode_switches level_shifters frontend
+CROSSING_BENCHES := bias_gen comparator startup quench_latch anode_switches level_shifters frontend release
 
 crossings: all
 	@for corner in $(CROSSINGS); do \
