@@ -77,3 +77,5 @@ The plan of auchold was read against the specification before any circuit was dr
      - serious
      - Once the flow runs, its routed netlist is written out and its transistor view replaces the synthesised one in the channel, armed, powerdown and wakeup benches.
      - not built yet (listed as pending under logic_flow)
+
+The fix of R2 also changed the logic. Its hold bit ignores the synchroniser for one edge after a release instead of waiting to see det_in low, so det_in must be low before the synchroniser's next clock edge, or the next hold-off starts one count short. The release bench measures the time from det_in low to that edge, and the rows release_margin, release_margin_mismatch and release_margin_hot hold it to at least 1 ns at every corner, under mismatch and at ss, 3.0 V, 85 C.
