@@ -20,7 +20,9 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=M1 W=1 L=0.5 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1/0.5\nkeeps the resistor\nload off arm} 60 -440 0 0 0.2 0.2 {}
+T {1/0.5
+keeps the resistor
+load off arm} 60 -440 0 0 0.2 0.2 {}
 N 20 -400 50 -400 {}
 N 50 -400 50 -520 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -140 0 0 {name=M2 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
@@ -38,7 +40,9 @@ N -40 -140 -20 -140 {}
 N 20 -370 20 -280 {}
 N 20 -170 20 -280 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -250 0 0 {name=R1 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
-T {0.35/12, 12.9 kohm\nwith MC1 sets\nthe arm delay} 210 -330 0 0 0.2 0.2 {}
+T {0.35/12, 12.9 kohm
+with MC1 sets
+the arm delay} 210 -330 0 0 0.2 0.2 {}
 N 20 -280 200 -280 {}
 N 180 -250 180 520 {}
 N 200 -220 200 -200 {}
@@ -49,7 +53,9 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 140 0 0 {name=MC1 W=5 L=3 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {5/3, 41 fF gate\ncapacitor, inverted\nabove 0.8 V} 420 170 0 0 0.2 0.2 {}
+T {5/3, 41 fF gate
+capacitor, inverted
+above 0.8 V} 420 170 0 0 0.2 0.2 {}
 N 380 110 410 110 {}
 N 410 110 410 520 {}
 N 380 140 410 140 {}
@@ -58,14 +64,17 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -400 0 0 {name=M3 W=1 L=0.5 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1/0.5\nslow input, small\nagainst crowbar} 580 -440 0 0 0.2 0.2 {}
+T {1/0.5
+slow input, small
+against crowbar} 580 -440 0 0 0.2 0.2 {}
 N 540 -400 570 -400 {}
 N 570 -400 570 -520 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 -140 0 0 {name=M4 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {0.5/0.5\nslow input} 580 -120 0 0 0.2 0.2 {}
+T {0.5/0.5
+slow input} 580 -120 0 0 0.2 0.2 {}
 N 540 -140 570 -140 {}
 N 570 -140 570 520 {}
 N 540 -430 540 -520 {}
@@ -128,14 +137,17 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 -400 0 0 {name=M25 W=2 L=0.5 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {2/0.5\nstrong pull-up\nraises the threshold} 1140 -440 0 0 0.2 0.2 {}
+T {2/0.5
+strong pull-up
+raises the threshold} 1140 -440 0 0 0.2 0.2 {}
 N 1100 -400 1130 -400 {}
 N 1130 -400 1130 -520 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 -140 0 0 {name=M26 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {0.42/0.5\nweak pull-down} 1140 -120 0 0 0.2 0.2 {}
+T {0.42/0.5
+weak pull-down} 1140 -120 0 0 0.2 0.2 {}
 N 1100 -140 1130 -140 {}
 N 1130 -140 1130 520 {}
 N 1100 -430 1100 -520 {}
@@ -173,7 +185,9 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 -400 0 0 {name=M9 W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {4/0.5\nwaits for\nthe quench gate} 1500 -440 0 0 0.2 0.2 {}
+T {4/0.5
+waits for
+the quench gate} 1500 -440 0 0 0.2 0.2 {}
 N 1460 -400 1490 -400 {}
 N 1490 -400 1490 -520 {}
 N 1460 -430 1460 -520 {}
@@ -181,7 +195,9 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -400 0 0 {name=M10 W=4 L=0.5 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {4/0.5\nreset off\nas q sets} 1660 -440 0 0 0.2 0.2 {}
+T {4/0.5
+reset off
+as q sets} 1660 -440 0 0 0.2 0.2 {}
 N 1620 -400 1650 -400 {}
 N 1650 -400 1650 -520 {}
 N 1620 -430 1620 -520 {}
@@ -189,7 +205,9 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -400 0 0 {name=M11 W=4 L=0.5 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {4/0.5\nreset off on\nthe delayed arm} 1820 -440 0 0 0.2 0.2 {}
+T {4/0.5
+reset off on
+the delayed arm} 1820 -440 0 0 0.2 0.2 {}
 N 1780 -400 1810 -400 {}
 N 1810 -400 1810 -520 {}
 N 1780 -430 1780 -520 {}
@@ -197,7 +215,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 -140 0 0 {name=M12 W=4 L=0.5 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {4/0.5\nstack of three} 1820 -120 0 0 0.2 0.2 {}
+T {4/0.5
+stack of three} 1820 -120 0 0 0.2 0.2 {}
 N 1780 -140 1810 -140 {}
 N 1810 -140 1810 520 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 0 0 0 {name=M13 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
@@ -234,14 +253,18 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1960 -400 0 0 {name=M15 W=12 L=0.5 nf=2 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {12/0.5\nreset_g rises in 0.27 ns\ninto the reset switch} 2020 -440 0 0 0.2 0.2 {}
+T {12/0.5
+reset_g rises in 0.27 ns
+into the reset switch} 2020 -440 0 0 0.2 0.2 {}
 N 1980 -400 2010 -400 {}
 N 2010 -400 2010 -520 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1960 -140 0 0 {name=M16 W=6 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {6/0.5\nreset_g falls\nin 0.24 ns} 2020 -120 0 0 0.2 0.2 {}
+T {6/0.5
+reset_g falls
+in 0.24 ns} 2020 -120 0 0 0.2 0.2 {}
 N 1980 -140 2010 -140 {}
 N 2010 -140 2010 520 {}
 N 1980 -430 1980 -520 {}
@@ -269,7 +292,8 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -340 0 0 {name=M18 W=6 L=0.5 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {6/0.5\nquench path} 2290 -360 0 0 0.2 0.2 {}
+T {6/0.5
+quench path} 2290 -360 0 0 0.2 0.2 {}
 N 2220 -470 2220 -520 {}
 N 2220 -410 2220 -370 {}
 N 2220 -310 2220 -280 {}
@@ -280,7 +304,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 -140 0 0 {name=M19 W=2 L=0.5 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {2/0.5\nrelease path} 2260 -120 0 0 0.2 0.2 {}
+T {2/0.5
+release path} 2260 -120 0 0 0.2 0.2 {}
 N 2220 -140 2250 -140 {}
 N 2250 -140 2250 520 {}
 N 2220 -110 2220 520 {}
@@ -292,7 +317,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 -140 0 0 {name=M20 W=4 L=0.5 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {4/0.5, lowers\nthe reset_g threshold} 2420 -120 0 0 0.2 0.2 {}
+T {4/0.5, lowers
+the reset_g threshold} 2420 -120 0 0 0.2 0.2 {}
 N 2380 -140 2410 -140 {}
 N 2410 -140 2410 520 {}
 N 2380 -110 2380 520 {}
@@ -303,14 +329,18 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2560 -400 0 0 {name=M21 W=8 L=0.5 nf=2 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {8/0.5\nquench_n rises\nin 0.27 ns} 2620 -440 0 0 0.2 0.2 {}
+T {8/0.5
+quench_n rises
+in 0.27 ns} 2620 -440 0 0 0.2 0.2 {}
 N 2580 -400 2610 -400 {}
 N 2610 -400 2610 -520 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2560 -140 0 0 {name=M22 W=8 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {8/0.5\nquench_n falls\nin 0.16 ns} 2620 -120 0 0 0.2 0.2 {}
+T {8/0.5
+quench_n falls
+in 0.16 ns} 2620 -120 0 0 0.2 0.2 {}
 N 2580 -140 2610 -140 {}
 N 2610 -140 2610 520 {}
 N 2580 -430 2580 -520 {}
@@ -324,7 +354,9 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2720 -400 0 0 {name=M23 W=1 L=0.5 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1/0.5\nkeeper gate,\nnot timed} 2780 -440 0 0 0.2 0.2 {}
+T {1/0.5
+keeper gate,
+not timed} 2780 -440 0 0 0.2 0.2 {}
 N 2740 -400 2770 -400 {}
 N 2770 -400 2770 -520 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2720 -140 0 0 {name=M24 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
