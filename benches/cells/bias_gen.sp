@@ -41,7 +41,12 @@ meas tran load_current avg i(vload_meter) from=250n to=290n
 meas tran pd_current avg i(vbias_meter) from=420n to=490n
 
 * time ready from the release
+* Each time starts at -1, so a measure that finds no event leaves a negative value.
 let half = {vdd} / 2
+let release = -1
+let ready_rise = -1
+let pd_entry = -1
+let ready_fall = -1
 meas tran release when v(pd_hv)=half fall=1
 meas tran ready_rise when v(ready)=half rise=1 from=20n
 meas tran pd_entry when v(pd_hv)=half rise=1 from=250n
@@ -60,15 +65,21 @@ let points = length(high)
 let steps = high[1,points-1] - high[0,points-2]
 let ready_rises = mean(steps gt 0) * (points - 1)
 
-let vth_v = vth_final
-let current_ua = bias_current * 1e6
-let load_current_ua = load_current * 1e6
-let pd_current_ua = pd_current * 1e6
-let ready_ns = (ready_rise - release) * 1e9
-let ready_off_ns = (ready_fall - pd_entry) * 1e9
-let settle_ns = (max(current_last, vth_last) - release) * 1e9
-let ready_margin_ns = ready_ns - settle_ns
-print vth_v current_ua load_current_ua pd_current_ua
-print ready_ns settle_ns ready_margin_ns ready_rises ready_off_ns
+* print the figures only when every timed event was found
+let found = (release gt 0) and (ready_rise gt 0) and (pd_entry gt 0) and (ready_fall gt 0)
+if found
+  let vth_v = vth_final
+  let current_ua = bias_current * 1e6
+  let load_current_ua = load_current * 1e6
+  let pd_current_ua = pd_current * 1e6
+  let ready_ns = (ready_rise - release) * 1e9
+  let ready_off_ns = (ready_fall - pd_entry) * 1e9
+  let settle_ns = (max(current_last, vth_last) - release) * 1e9
+  let ready_margin_ns = ready_ns - settle_ns
+  print vth_v current_ua load_current_ua pd_current_ua
+  print ready_ns settle_ns ready_margin_ns ready_rises ready_off_ns
+else
+  echo "bias_gen: a timed event was not found, so no figure is printed"
+end
 .endc
 .end
