@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of auchold was read against the specification before any circuit was drawn. Each finding below was a concrete case worked through the plan, and the plan was changed as given. A second reading of the plan, also without simulation, added the cases S1 to S3. No limit of the specification was eased by any fix.
+The plan of auchold was read against the specification before any circuit was drawn. Each finding below was a concrete case worked through the plan, and the plan was changed as given. A second reading of the plan, also without simulation, added the cases S1 to S3. The cases R11 to R20 come from reading the netlists and waveforms of the first channel on transistors at d790b43 and from further runs of that commit. No limit of the specification was eased by any fix.
 
 .. list-table::
    :header-rows: 1
@@ -62,6 +62,56 @@ The plan of auchold was read against the specification before any circuit was dr
      - minor
      - The comparator is budgeted at the ss_cold current (150 uA at typical).
      - frontend quench_delay_ns under mismatch at every corner (row quench_mismatch)
+   * - R11
+     - det_in fell 0.38 ns before the synchroniser's next edge at ss, 3.0 V, 85 C and T = 4 ns (0.56 ns at ss_cold), so a slightly slower clock or mismatch would start the next hold-off one period short. ls_up took 1.05 to 1.15 ns.
+     - serious
+     - q falls from the latch's clear through an inverter and a NOR, in parallel with the latch, and rel comes from a dfrtp_4. The margin is 2.33 ns at tt, 1.73 ns at ss_cold, 2.61 ns at ff_hot and 1.59 ns at ss, 3.0 V, 85 C, where ls_up now takes 0.52 ns.
+     - release bench (rows release_margin, release_margin_mismatch over 10 samples, release_margin_hot at ss, 3.0 V, 85 C), and make crossings
+   * - R12
+     - Under 30 mismatch samples the quench spread from 1.49 to 2.60 ns at ss_cold and from 1.52 to 3.66 ns at sf, 3.0 V, -40 C, because the comparator's first stage tripped on a ratio of currents from small devices.
+     - serious
+     - The first stage has a 1:1 mirror and trips where the pair balances, the tail and second-stage sources come from one array of 44 units of W/L 1/1, a PMOS clamp in the pair's well acts only through a hold-off, and a 26 fF MIM capacitor couples the anode into the tail. Over 30 samples on the schematic the quench takes 1.34 to 1.44 ns at tt, 1.40 to 1.62 ns at ss_cold, 1.30 to 1.38 ns at ff_hot and 1.34 to 1.65 ns at sf, 3.0 V, -40 C, with a sigma of at most 0.081 ns (signoff sim at dfb742c).
+     - frontend bench under 30 samples (row quench_mismatch at tt, ss_cold and ff_hot, and the same row of the crossing record at sf, 3.0 V, -40 C)
+   * - R13
+     - vth rose by 112 mV as the anode fired and fell by 93 mV as the reset pulled it down, so the threshold was lowest just as the channel re-armed.
+     - serious
+     - vth has a 660 fF MIM capacitor, and the divider is 100 kohm. The kick is 11.0 mV at tt, 9.3 mV at ss_cold and 13.1 mV at ff_hot (signoff sim at de8741f).
+     - comparator block bench (row vth_kick at every corner, and make crossings)
+   * - R14
+     - The reset gate rose 0.19 to 0.24 ns after the quench gate had turned off, on schematics with estimated loads.
+     - serious
+     - quench_n reaches the reset enable through two inverters, the first of which switches only near vdda. The gap is 0.59 ns at tt, 0.65 ns at ss_cold and 0.53 ns at ff_hot.
+     - frontend bench (row break_before_make at every corner), and the planted fault reset_enable_on_quench_n, which the row catches
+   * - R15
+     - At ff, 3.0 V, 85 C ready rose 0.17 ns after the bias current had settled, so the wake-up hold-off could end on an unsettled comparator.
+     - serious
+     - The bias core has larger devices and a longer kick device, and the threshold divider settles with a 12 ns time constant. ready comes 24.6 ns after the settling at tt, 45.7 ns at ss_cold and 14.9 ns at ff_hot (signoff sim at de8741f).
+     - bias_gen block bench (row ready_margin at every corner, and make crossings)
+   * - R16
+     - The channel bench's two photons at the synchroniser's edge both landed after the flop's decision point, so the bench never straddled it.
+     - minor
+     - The bench measures the sampling instant on the transistors after the same idle time and places the pair 20 ps either side of it, each in its own share.
+     - channel bench (row edge_photons_split at every corner)
+   * - R17
+     - The latency depends on the clock (T + 4.9 ns at tt, T + 6.2 ns at ss, 3.0 V, 85 C), but the README gave one L for each corner.
+     - minor
+     - L is written as T + t_det + t_rel, and the channel bench prints both delays at each corner.
+     - channel bench figures t_det_ns and t_rel_ns, quoted in the README
+   * - R18
+     - As the reset gate fell, its charge took the armed anode to -22 to -37 mV, and the reset figure stopped at the first crossing of 50 mV, so a deeper undershoot would still pass.
+     - minor
+     - The reset time is now the time until the anode enters and stays within 50 mV of ground on both sides until the next photon, and the bench prints the undershoot.
+     - frontend bench (row reset, figure undershoot_mv), and the measurement tests of scripts/frontend.tcl
+   * - R19
+     - Every leaf schematic joined its devices by a label on each pin, with no wire, so the circuit could not be read on the sheet.
+     - minor
+     - comparator, bias_gen, quench_latch, switch_driver and anode_switches are drawn with wires, vdda at the top and vss at the bottom. Each netlist was compared device by device before and after the redrawing.
+     - the comparisons recorded in the commits of each redrawing
+   * - R20
+     - The channel bench's longest process (code 63 at ss_cold, 10 min alone) went past its 30-minute limit on a machine loaded about 2.5 times.
+     - serious
+     - The photons of each code are split over 11 one-thread processes, each with its own wake-up and calibration. The longest took 3 min 17 s at ss_cold.
+     - channel bench run times, and the CI wall time in the README
    * - S1
      - At T = 20 ns a photon 10 ns into rel_hv sets q and clears the arm flag, and rel_hv, still high, clears q again at once. The reset switch then turns on into the avalanche.
      - serious
