@@ -4,10 +4,10 @@ CELLS := bias_gen comparator quench_latch switch_driver anode_switches ls_up ls_
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic logic-test measure-test sim test crossings clean
+.PHONY: all netlists logic layout picture logic-test measure-test sim test crossings clean
 .DELETE_ON_ERROR:
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -33,6 +33,24 @@ build/logic/holdoff_logic.json: build/logic/holdoff_logic.v
 
 build/logic/holdoff_logic.spice: build/logic/holdoff_logic.json scripts/logic_spice.tcl
 	tclsh scripts/logic_spice.tcl
+
+# Draw the comparator and the anode switches in batch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/comparator.gds build/layout/anode_switches.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; false)
+	@grep "^core:" build/layout/magic.log
+	@! grep -i "error\|must be at least" build/layout/magic.log
+
+# Draw the picture of the core for the README
+picture: doc/layout.png
+
+doc/layout.png: $(LAYOUTS) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $@ $(LAYOUTS)
 
 # Run the logic testbench on the RTL and on the synthesised netlist
 build/logic/holdoff_logic_rtl.vvp: rtl/holdoff_logic.sv tests/logic/holdoff_logic_tb.sv

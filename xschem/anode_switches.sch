@@ -48,16 +48,3 @@ N -280 200 220 200 {}
 N -280 300 400 300 {}
 N 400 300 400 200 {}
 N 400 200 420 200 {}
-T {wire loads} -240 420 0 0 0.3 0.3 {}
-C {capa.sym} -200 70 0 0 {name=cw_quench_n value=10f m=1}
-N -200 40 -200 0 {}
-N -200 100 -200 380 {}
-C {capa.sym} -140 240 0 0 {name=cw_reset_g value=10f m=1}
-N -140 210 -140 200 {}
-N -140 270 -140 380 {}
-C {capa.sym} -80 340 0 0 {name=cw_keep_g value=10f m=1}
-N -80 310 -80 300 {}
-N -80 370 -80 380 {}
-C {capa.sym} 580 200 0 0 {name=cw_anode value=50f m=1}
-N 580 170 580 100 {}
-N 580 230 580 380 {}

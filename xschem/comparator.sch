@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {comparator} -400 -660 0 0 0.4 0.4 {}
-T {estimated wire loads} -400 340 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -320 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=inm}
 C {ipin.sym} -400 -480 0 0 {name=p3 lab=pbias}
@@ -111,18 +110,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {tail to vss} 1585 -150 0 0 0.2 0.2 {}
-C {capa.sym} -260 240 0 0 {name=cw_inp value=50f m=1}
-C {capa.sym} -160 240 0 0 {name=cw_inm value=10f m=1}
-C {capa.sym} -360 240 0 0 {name=cw_pbias value=10f m=1}
-C {capa.sym} 140 240 0 0 {name=cw_nbias value=10f m=1}
-C {capa.sym} -60 240 0 0 {name=cw_pd_hv value=10f m=1}
-C {capa.sym} 40 240 0 0 {name=cw_pd_hv_b value=10f m=1}
-C {capa.sym} 2975 240 0 0 {name=cw_cmp value=10f m=1}
-C {capa.sym} 360 240 0 0 {name=cw_tail value=2f m=1}
-C {capa.sym} 760 240 0 0 {name=cw_mirror value=2f m=1}
-C {capa.sym} 1765 240 0 0 {name=cw_stage1 value=2f m=1}
-C {capa.sym} 2645 240 0 0 {name=cw_stage2 value=2f m=1}
-C {capa.sym} 2225 240 0 0 {name=cw_hysteresis value=2f m=1}
 C {lab_wire.sym} 1110 -240 0 0 {name=l1 sig_type=std_logic lab=stage1}
 N -400 -560 800 -560 {}
 N 800 -560 830 -560 {}
@@ -197,18 +184,6 @@ N 2295 20 2325 20 {}
 N 2325 20 2325 300 {}
 N 2295 -120 2325 -120 {}
 N 2325 -120 2325 20 {}
-N -360 270 -360 300 {}
-N -260 270 -260 300 {}
-N -160 270 -160 300 {}
-N -60 270 -60 300 {}
-N 40 270 40 300 {}
-N 140 270 140 300 {}
-N 360 270 360 300 {}
-N 760 270 760 300 {}
-N 1765 270 1765 300 {}
-N 2225 270 2225 300 {}
-N 2645 270 2645 300 {}
-N 2975 270 2975 300 {}
 N -400 -480 -360 -480 {}
 N -360 -480 630 -480 {}
 N 630 -480 760 -480 {}
@@ -216,17 +191,14 @@ N 630 -480 630 -430 {}
 N 630 -430 1905 -430 {}
 N 1905 -480 1905 -430 {}
 N 1905 -480 1925 -480 {}
-N -360 -480 -360 210 {}
 N -400 -320 -260 -320 {}
 N -260 -320 300 -320 {}
 N 300 -320 570 -320 {}
 N 300 -330 300 -320 {}
-N -260 -320 -260 210 {}
 N -400 -260 -160 -260 {}
 N -160 -260 840 -260 {}
 N 840 -320 840 -260 {}
 N 840 -320 860 -320 {}
-N -160 -260 -160 210 {}
 N 300 -400 300 -390 {}
 N 300 -400 360 -400 {}
 N 360 -400 610 -400 {}
@@ -246,7 +218,6 @@ N 930 -400 930 -320 {}
 N 1190 -120 1220 -120 {}
 N 1220 -400 1220 -120 {}
 N 1480 -400 1480 -150 {}
-N 360 -400 360 210 {}
 N 610 -290 610 -200 {}
 N 610 -200 610 -150 {}
 N 650 -200 650 -120 {}
@@ -259,7 +230,6 @@ N 800 -180 1130 -180 {}
 N 1130 -180 1130 -120 {}
 N 1130 -120 1150 -120 {}
 N 760 -120 800 -120 {}
-N 760 -120 760 210 {}
 N 900 -290 900 -240 {}
 N 900 -240 900 -150 {}
 N 900 -240 1110 -240 {}
@@ -273,17 +243,14 @@ N 1190 -240 1190 -150 {}
 N 1705 -240 1705 -150 {}
 N 1905 -120 1925 -120 {}
 N 1905 -240 1905 -120 {}
-N 1765 -240 1765 210 {}
 N -400 80 -60 80 {}
 N -60 80 1440 80 {}
 N 1440 80 1665 80 {}
 N 1665 -120 1665 80 {}
 N 1440 -120 1440 80 {}
-N -60 80 -60 210 {}
 N -400 120 40 120 {}
 N 40 120 2545 120 {}
 N 2545 -480 2545 120 {}
-N 40 120 40 210 {}
 N 1965 -450 1965 -300 {}
 N 1965 -300 1965 -200 {}
 N 1965 -200 1965 -150 {}
@@ -296,17 +263,13 @@ N 2235 -200 2235 -120 {}
 N 2235 -120 2255 -120 {}
 N 2855 -480 2855 -300 {}
 N 2855 -300 2855 -120 {}
-N 2645 -300 2645 210 {}
 N 2295 -90 2295 -80 {}
 N 2295 -80 2295 -10 {}
 N 2225 -80 2295 -80 {}
-N 2225 -80 2225 210 {}
 N -400 160 140 160 {}
 N 140 160 2255 160 {}
 N 2255 20 2255 160 {}
-N 140 160 140 210 {}
 N 2895 -450 2895 -300 {}
 N 2895 -300 2895 -150 {}
 N 2895 -300 2975 -300 {}
 N 2975 -300 3015 -300 {}
-N 2975 -300 2975 210 {}
