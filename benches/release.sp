@@ -5,7 +5,7 @@ auchold release path against the next clock edge, code 1, T = 4 ns
 
 .param period=4n
 .param photons=3
-.param first_photon=85n
+.param first_photon=210n
 .param spacing={(6+1/3)*period}
 
 * supplies
@@ -30,7 +30,7 @@ xdut anode clk code0 code1 code2 code3 code4 code5 pd det vdda vddd 0 auchold
 xs anode photon spad
 xload det 0 0 vddd vddd det_out sky130_fd_sc_hd__buf_1
 
-* photons a third of a period apart in phase, after the wake-up
+* photons a third of a period apart in phase, after the wake-up that the specification allows (200 ns)
 vphoton photon 0 pulse(0 1 {first_photon} 20p 20p 100p {spacing} {photons})
 
 .csparam period={period}

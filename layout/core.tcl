@@ -193,6 +193,11 @@ set vss_x 12.0
 set pbias_x -6.4
 set edge_x -7.6
 
+# Set the capacitor's side, its centre and the bottom plate's strip beside the capacitor layer
+set cap_side 5.4
+set cap_x [expr {13.77 + ($cap_side + 1.86) / 2.0}]
+set plate_x [expr {$cap_x + $cap_side / 2.0 - 0.1}]
+
 # Place the input pair and the clamp in the tail well
 # The pair reads dummy A A B B B B A A dummy, M2 on the outer fingers and M3 on the inner ones, and the
 # clamp sits under the pair's centre, so it loads both halves alike.
@@ -211,8 +216,8 @@ rect m2 4.54 -1.23 [expr {$tail_x + 0.3}] -0.87
 # Wire the pair's drains and gates
 bus xpair 0.27 0.36 [strip xpair 2 -0.2] [expr {$mirror_x + 0.3}] {2 8}
 bus xpair -0.27 0.36 [strip xpair 4 -0.2] [expr {$stage1_x + 0.3}] {4 6}
-gates xpair [finger xpair 2 -0.2] 18.4 {2 3 8 9}
-set inm_y [expr {[pads xpair] + 0.6}]
+gates xpair [finger xpair 2 -0.2] [expr {$plate_x + 0.2}] {2 3 8 9}
+set inm_y [expr {[pads xpair] + 0.84}]
 foreach i {4 5 6 7} {
     rect m1 [finger xpair $i -0.23] [expr {[pads xpair] - 0.115}] [finger xpair $i 0.23] [expr {$inm_y + 0.18}]
     via via1 [finger xpair $i] $inm_y 0.26 0.26
@@ -227,8 +232,8 @@ gates xclamp [finger xclamp 1 -0.2] [expr {$mirror_x + 0.3}] {1 2}
 # Place the capacitor beside the tail well
 # The input bus lands on the bottom plate between the capacitor layer and the plate's metal 4 strip, and the
 # tail reaches the top plate in metal 4 from its trunk.
-device xcap sky130_fd_pr__cap_mim_m3_1 16.5 0.3 w 3.6 l 3.6
-via via2 18.2 [pads xpair] 0.4 0.3
+device xcap sky130_fd_pr__cap_mim_m3_1 $cap_x 0.3 w $cap_side l $cap_side
+via via2 $plate_x [pads xpair] 0.4 0.3
 via via3 $tail_x 0.3 0.4 0.4
 rect m4 [expr {$tail_x - 0.3}] -0.1 15.0 0.7
 
@@ -288,10 +293,9 @@ for {set x -4.2} {$x < 4.5} {set x [expr {$x + 1.0}]} {
 }
 
 # Place the PMOS group: the pbias array over the output inverter's PMOS and the power-down pull-up
-# The array is 4 rows of 22 fingers of 1/1, split in halves at source strip 10. M1 (tail) takes the left
-# halves of rows 0 and 3 and the right halves of rows 1 and 2, and M7 (stage2) the others, so both have
-# 44 fingers about the same centre. Each half keeps its drain bus to itself, which keeps the tail and
-# stage2 buses apart, and the two trunks pass the split.
+# The array is 4 rows of 22 fingers of 1/1: M1 (tail) takes rows 0 and 3 and M7 (stage2) rows 1 and 2, so
+# both have 44 fingers about the same centre. Each row's drain bus runs along the middle of its diffusion,
+# clear of the gate bus, and meets its trunk; the other trunk only crosses it.
 puts "core: placing the PMOS group"
 set array_x 10.29
 set rows {11.9 14.4 16.9 19.4}
@@ -321,24 +325,18 @@ set vdda_strips {}
 for {set k 0} {$k <= 22} {incr k 2} {
     lappend vdda_strips $k
 }
-set left {1 3 5 7 9}
-set right {11 13 15 17 19 21}
+set drains {}
+for {set k 1} {$k <= 21} {incr k 2} {
+    lappend drains $k
+}
 for {set row 0} {$row < 4} {incr row} {
     set name xarray$row
-    set first [strip $name 1 -0.2]
-    set last [strip $name 21 0.2]
+    set trunk_x [expr {$row == 0 || $row == 3 ? $tail_x : $stage2_x}]
     comb $name $vdda_strips -4.815 25.395
-    if {$row == 0 || $row == 3} {
-        bus $name 0.27 0.36 $first [expr {$tail_x + 0.3}] $left
-        bus $name -0.27 0.36 [expr {$stage2_x - 0.3}] $last $right
-    } else {
-        bus $name 0.27 0.36 [expr {$tail_x - 0.3}] $last $right
-        bus $name -0.27 0.36 $first [expr {$stage2_x + 0.3}] $left
-    }
+    bus $name 0 0.36 [strip $name 1 -0.2] [strip $name 21 0.2] $drains
     gates $name [expr {$pbias_x - 0.3}] [finger $name 22 0.2] $fingers
     via via2 $pbias_x [pads $name] 0.4 0.3
-    via via2 $tail_x [at $name 0.27] 0.4 0.28
-    via via2 $stage2_x [at $name -0.27] 0.4 0.28
+    via via2 $trunk_x [at $name 0] 0.4 0.28
 }
 
 # Draw the trunks and their vias
@@ -356,11 +354,11 @@ via via2 $stage1_x [pads xstage2] 0.4 0.3
 via via2 $stage1_x [at xhysteresis -0.04] 0.4 0.28
 via via2 $stage1_x [at xpd_stage1 -0.04] 0.4 0.28
 
-trunk $tail_x 0.6 [at xpd_tail -0.3] [at xarray3 0.55]
+trunk $tail_x 0.6 [at xpd_tail -0.3] [at xarray3 0.3]
 via via2 $tail_x -1.05 0.4 0.3
 via via2 $tail_x [at xpd_tail -0.04] 0.4 0.28
 
-trunk $stage2_x 0.6 [expr {[pads xhysteresis] - 0.3}] [at xarray3 0.05]
+trunk $stage2_x 0.6 [expr {[pads xhysteresis] - 0.3}] [at xarray2 0.3]
 via via2 $stage2_x [at xstage2 0] 0.4 0.3
 via via2 $stage2_x [pads xinverter_n] 0.4 0.3
 via via2 $stage2_x [pads xhysteresis] 0.4 0.28
@@ -380,7 +378,7 @@ rect m2 $edge_x [expr {[pads xpd_stage1] - 0.18}] [expr {$edge_x + 0.6}] [expr {
 
 # Label the ports
 puts "core: labelling ports"
-pin inp m3 18.0 -0.2 19.8 0.8
+pin inp m3 [expr {$plate_x - 0.2}] -0.2 [expr {$plate_x + 1.6}] 0.8
 pin inm m2 $edge_x [expr {$inm_y - 0.18}] [expr {$edge_x + 0.6}] [expr {$inm_y + 0.18}]
 pin pbias m3 [expr {$pbias_x - 0.3}] [expr {[pads xarray0] - 0.3}] [expr {$pbias_x + 0.3}] [expr {[pads xarray3] + 0.3}]
 pin nbias m2 $edge_x [expr {[pads xhysteresis_bias] - 0.18}] [expr {$edge_x + 0.6}] [expr {[pads xhysteresis_bias] + 0.18}]

@@ -21,10 +21,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {tail, 44 pbias units
 of W/L 1/1, 128 uA at
 tt} 905 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -360 0 0 {name=C1 model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
-T {26 fF, the rising
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -360 0 0 {name=C1 model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
+T {58 fF, the rising
 anode lifts the tail
-to the trip} 425 -390 0 0 0.2 0.2 {}
+to the trip, against
+about 40 fF of drawn
+well and wiring} 425 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 590 -320 0 0 {name=M2 W=4 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
