@@ -77,6 +77,7 @@ sim: all
 
 # Build everything, test it, and sign it off
 test: all measure-test logic-test
+	signoff run signoff/frontend_core.toml
 	signoff run signoff/auchold.toml
 
 # Run the block benches once at each crossing, outside CI
