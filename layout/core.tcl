@@ -216,7 +216,13 @@ rect m2 4.54 -1.23 [expr {$tail_x + 0.3}] -0.87
 # Wire the pair's drains and gates
 bus xpair 0.27 0.36 [strip xpair 2 -0.2] [expr {$mirror_x + 0.3}] {2 8}
 bus xpair -0.27 0.36 [strip xpair 4 -0.2] [expr {$stage1_x + 0.3}] {4 6}
-gates xpair [finger xpair 2 -0.2] [expr {$plate_x + 0.2}] {2 3 8 9}
+# M2's gates join in metal 2 over its own fingers and in metal 3 over M3's, so the anode's bus does not run
+# over the gate contacts of vth
+gates xpair [finger xpair 2 -0.2] [finger xpair 3 0.2] {2 3}
+gates xpair [finger xpair 8 -0.2] [expr {$plate_x + 0.2}] {8 9}
+via via2 [strip xpair 2] [pads xpair] 0.4 0.3
+via via2 [strip xpair 8] [pads xpair] 0.4 0.3
+rect m3 [strip xpair 2 -0.3] [expr {[pads xpair] - 0.15}] [strip xpair 8 0.3] [expr {[pads xpair] + 0.15}]
 set inm_y [expr {[pads xpair] + 0.84}]
 foreach i {4 5 6 7} {
     rect m1 [finger xpair $i -0.23] [expr {[pads xpair] - 0.115}] [finger xpair $i 0.23] [expr {$inm_y + 0.18}]

@@ -16,4 +16,4 @@ Fix. First, each row of the pbias array was given to one device (M1 in rows 0 an
 
 The stretch row onset to comparator output (at most 1.5 ns) was tried three times and is still missed on the extracted core at ss_cold: 2.24 ns with the first drawing, 2.28 ns with the array's buses moved, and 1.82 ns with C1 at 58 fF (1.56 ns at 104 fF, given up for the recovery). It gates nothing and is printed as missed.
 
-The input pair's gate buses were also moved apart (inm 0.84 um above the inp bus in place of 0.6 um). vth_kick on the extracted comparator at ff_hot is 19.5 mV against the row's 20 mV: the pair's gate coupling to the tail and to the anode is larger drawn than in the schematic. It is met, with little room.
+vth_kick on the extracted comparator at ff_hot was 19.5 mV against the row's 20 mV, with the inm bus 0.84 um above the inp bus (it was 0.6 um): removing the 3 fF of extracted wiring on inm from a copy of that run gave 12.8 mV. Of those 3 fF, 0.64 fF went to the anode, mostly where the inp bus in metal 2 ran over M3's gate contacts, and 1.6 fF to the tail, mostly inside the pair. M2's gates now join in metal 3 over M3's fingers, which took the anode's share to 0.37 fF and the kick at ff_hot to 18.0 mV. Taking the inm bus out of the tail well by the shortest way moved the tail's share only from 1.60 to 1.52 fF, so that route was not kept. (signoff sim of the comparator bench and signoff run --only lvs,pex,drc, working trees before the commit that brings this paragraph, 2026-12-24.)
