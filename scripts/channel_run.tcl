@@ -15,8 +15,10 @@ namespace eval channel_run {
     }
     variable period 4e-9
     variable start 200e-9
-    # The edge photons land this far before and after the sampling instant.
-    variable straddle 20e-12
+    # The edge photons land this far before and after the sampling instant. The replay finds the
+    # instant to 1.5 ps, but the channel deck, with its 0.1 ns step, decides up to 40 ps earlier at
+    # ss_cold, so the pair straddles the instant by more than that.
+    variable straddle 60e-12
     # Data edge shifts of the sampling runs, about a first guess of the flop's setup time: a
     # coarse pass of 30 ps steps, then a fine one of 1.5 ps.
     variable setup_guess 0.2e-9
