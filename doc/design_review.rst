@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of auchold was read against the specification before any circuit was drawn. Each finding below was a concrete case worked through the plan, and the plan was changed as given. A second reading of the plan, also without simulation, added the cases S1 to S3. The cases R11 to R20 come from reading the netlists and waveforms of the first channel on transistors at d790b43 and from further runs of that commit. No limit of the specification was eased by any fix.
+The plan of auchold was read against the specification before any circuit was drawn. Each finding below was a concrete case worked through the plan, and the plan was changed as given. A second reading of the plan, also without simulation, added the cases S1 to S3. The cases R11 to R20 come from reading the netlists and waveforms of the first channel on transistors at d790b43 and from further runs of that commit, and R21 to R24 from the first drawing of the core and its extraction (71fa0db to 2d01e77). Figures said to be extracted come from the CI run at ee8690e on 2026-12-24, in which comparator and anode_switches are simulated from their extraction and the other blocks from their schematics. No limit of the specification was eased by any fix.
 
 .. list-table::
    :header-rows: 1
@@ -70,17 +70,17 @@ The plan of auchold was read against the specification before any circuit was dr
    * - R12
      - Under 30 mismatch samples the quench spread from 1.49 to 2.60 ns at ss_cold and from 1.52 to 3.66 ns at sf, 3.0 V, -40 C, because the comparator's first stage tripped on a ratio of currents from small devices.
      - serious
-     - The first stage has a 1:1 mirror and trips where the pair balances, the tail and second-stage sources come from one array of 44 units of W/L 1/1, a PMOS clamp in the pair's well acts only through a hold-off, and a 26 fF MIM capacitor couples the anode into the tail. Over 30 samples on the schematic the quench takes 1.34 to 1.44 ns at tt, 1.40 to 1.62 ns at ss_cold, 1.30 to 1.38 ns at ff_hot and 1.34 to 1.65 ns at sf, 3.0 V, -40 C, with a sigma of at most 0.081 ns (signoff sim at dfb742c).
+     - The first stage has a 1:1 mirror and trips where the pair balances, the tail and second-stage sources come from one array of 44 units of W/L 1/1, a PMOS clamp in the pair's well acts only through a hold-off, and a MIM capacitor couples the anode into the tail (26 fF then, 58 fF once drawn, R21). Over 30 samples on the schematic the quench took 1.34 to 1.44 ns at tt, 1.40 to 1.62 ns at ss_cold, 1.30 to 1.38 ns at ff_hot and 1.34 to 1.65 ns at sf, 3.0 V, -40 C, with a sigma of at most 0.081 ns (signoff sim at dfb742c). Extracted, it takes 1.75 to 1.96 ns at tt, 1.90 to 2.26 ns at ss_cold and 1.67 to 1.78 ns at ff_hot, and 1.88 to 2.39 ns at sf, 3.0 V, -40 C with a sigma of 0.131 ns (signoff sim of the crossing configuration at e598830).
      - frontend bench under 30 samples (row quench_mismatch at tt, ss_cold and ff_hot, and the same row of the crossing record at sf, 3.0 V, -40 C)
    * - R13
      - vth rose by 112 mV as the anode fired and fell by 93 mV as the reset pulled it down, so the threshold was lowest just as the channel re-armed.
      - serious
-     - vth has a 660 fF MIM capacitor, and the divider is 100 kohm. The kick is 11.0 mV at tt, 9.3 mV at ss_cold and 13.1 mV at ff_hot (signoff sim at de8741f).
+     - vth has a 660 fF MIM capacitor, and the divider is 100 kohm. The kick was 11.0 mV at tt, 9.3 mV at ss_cold and 13.1 mV at ff_hot on the schematic (signoff sim at de8741f), and is 15.6, 12.9 and 18.0 mV extracted (R22).
      - comparator block bench (row vth_kick at every corner, and make crossings)
    * - R14
      - The reset gate rose 0.19 to 0.24 ns after the quench gate had turned off, on schematics with estimated loads.
      - serious
-     - quench_n reaches the reset enable through two inverters, the first of which switches only near vdda. The gap is 0.59 ns at tt, 0.65 ns at ss_cold and 0.53 ns at ff_hot.
+     - quench_n reaches the reset enable through two inverters, the first of which switches only near vdda. The gap, with the switches drawn and extracted, is 0.59 ns at tt, 0.66 ns at ss_cold and 0.54 ns at ff_hot.
      - frontend bench (row break_before_make at every corner), and the planted fault reset_enable_on_quench_n, which the row catches
    * - R15
      - At ff, 3.0 V, 85 C ready rose 0.17 ns after the bias current had settled, so the wake-up hold-off could end on an unsettled comparator.
@@ -90,7 +90,7 @@ The plan of auchold was read against the specification before any circuit was dr
    * - R16
      - The channel bench's two photons at the synchroniser's edge both landed after the flop's decision point, so the bench never straddled it.
      - minor
-     - The bench measures the sampling instant on the transistors after the same idle time and places the pair 20 ps either side of it, each in its own share.
+     - The bench measures the sampling instant on the transistors after the same idle time and places the pair either side of it, each in its own share (20 ps at first, 60 ps since R23).
      - channel bench (row edge_photons_split at every corner)
    * - R17
      - The latency depends on the clock (T + 4.9 ns at tt, T + 6.2 ns at ss, 3.0 V, 85 C), but the README gave one L for each corner.
@@ -112,6 +112,26 @@ The plan of auchold was read against the specification before any circuit was dr
      - serious
      - The photons of each code are split over 11 one-thread processes, each with its own wake-up and calibration. The longest took 3 min 17 s at ss_cold.
      - channel bench run times, and the CI wall time in the README
+   * - R21
+     - The first drawing of the core passed DRC and LVS, but its extracted quench took 2.53 ns at ss_cold against 1.46 ns on the schematic. The drawn tail carried about 42 fF more than the schematic, mostly the pair's own n-well and the coupling inside the pbias array, and the rising anode must lift the tail to the trip.
+     - serious
+     - Each row of the pbias array belongs to one device, with its drain bus clear of the gate bus, and C1 is 58 fF in place of 26 fF, so that it keeps its share of the drawn tail. The extracted quench takes 1.86 ns at tt, 2.10 ns at ss_cold and 1.72 ns at ff_hot. The comparator's recovery from a hold-off grew with C1 (2.13 ns at ss_cold extracted, over the plan's 1.5 ns); the arm flag waits for it.
+     - frontend_core (row quench at tt, ss_cold and ff_hot on the drawn core), and the rows quench and quench_mismatch of auchold
+   * - R22
+     - The extracted vth kick reached 19.5 mV at ff_hot against the row's 20 mV. The anode's gate bus in metal 2 ran over the gate contacts of M3, which sit on vth.
+     - minor
+     - M2's gates join in metal 3 over M3's fingers. The kick is 18.0 mV at ff_hot; what is left comes mostly from the coupling between the pair's gates and the tail inside the devices.
+     - comparator block bench (row vth_kick at every corner), and make crossings
+   * - R23
+     - With the core extracted, both edge photons at ss_cold were counted in the same period at every code. The replay of the flop finds the sampling instant to 1.5 ps, but the channel deck, with its 0.1 ns step, decided up to 40 ps earlier.
+     - minor
+     - The edge photons land 60 ps either side of the instant, more than the deck's own error; with a 20 ps step the deck agrees with the replay.
+     - channel bench (row edge_photons_split at every corner)
+   * - R24
+     - CI took 35 min 15 s once the core was extracted: the extracted comparator has 126 transistor instances in place of 15, and the mismatch rows run the frontend-level decks 180 times.
+     - serious
+     - ngspice's KLU solver (the same figures, 29% less time on a channel share) and a 0.5 ns largest step in the supply-noise deck between the ripple's edges. CI took 25 min 13 s.
+     - the CI wall time in the README
    * - S1
      - At T = 20 ns a photon 10 ns into rel_hv sets q and clears the arm flag, and rel_hv, still high, clears q again at once. The reset switch then turns on into the avalanche.
      - serious
