@@ -105,7 +105,6 @@ proc ring {kind x1 y1 x2 y2} {
         rect $layer [expr {$x1 - 0.085}] [expr {$y1 + 0.2}] [expr {$x1 + 0.085}] [expr {$y2 - 0.2}]
         rect $layer [expr {$x2 - 0.085}] [expr {$y1 + 0.2}] [expr {$x2 + 0.085}] [expr {$y2 - 0.2}]
     }
-    return [list $x1 $y1 $x2 $y2]
 }
 
 # Draw a metal 2 bus dy above a device's centre, from x1 to x2, with a via 1 on each listed strip
@@ -204,7 +203,7 @@ set plate_x [expr {$cap_x + $cap_side / 2.0 - 0.1}]
 puts "core: placing the tail well"
 device xpair $pfet 0 0 w 1 l 0.5 nf 10 guard 0 topc 1 botc 0
 device xclamp $pfet 0 -2.6 w 1 l 0.5 nf 2 guard 0 topc 1 botc 0
-set tail_ring [ring n -4.72 -3.725 4.72 2.1]
+ring n -4.72 -3.725 4.72 2.1
 
 # Wire the pair's sources, dummies and well to the ring by a comb
 comb xpair {0 1 3 5 7 9 10} -4.72 4.72
@@ -254,7 +253,7 @@ device xpd_stage1 $nfet -3.58 -13.6 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
 device xstage2 $nfet -2.395 -16.0 w 1.5 l 0.5 nf 4 guard 0 topc 1 botc 0
 device xhysteresis_bias $nfet -3.33 -18.4 w 0.42 l 1 nf 1 guard 0 topc 1 botc 0
 device xhysteresis $nfet -1.65 -18.4 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
-set nmos_ring [ring p -4.72 -19.8 4.72 -5.5]
+ring p -4.72 -19.8 4.72 -5.5
 
 # Wire the mirror row: drains A and every active gate on one plate, drains B on the stage1 bus
 comb xmirror {0 1 3 5 7 9 10} -4.72 4.72
@@ -312,7 +311,7 @@ foreach y $rows {
     device xarray$row $pfet $array_x $y w 1 l 1 nf 22 guard 0 topc 1 botc 0
     incr row
 }
-set pmos_ring [ring n -4.815 5.3 25.395 21.0]
+ring n -4.815 5.3 25.395 21.0
 
 # Wire the power-down pull-up and the output inverter's PMOS
 comb xpd_stage2 {0} -4.815 [strip xpd_stage2 0 0.115]
