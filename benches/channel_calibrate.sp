@@ -2,7 +2,7 @@
 
 .control
 set num_threads=1
-save v(photon) v(anode) v(xdut.xfe.vth) v(xdut.det_in) v(clk) v(xdut.xlogic.clk_on) v(vddd)
+save v(photon) v(anode) v(xdut.xfe.vth) v(xdut.det_in) v(clk) v(xdut.xlogic.clk_on) v(xdut.rel) v(vddd)
 tran 0.1n 240n
 
 * time the photon, its anode crossing and det_in
@@ -17,6 +17,12 @@ meas tran pin_at when v(xdut.xlogic.clk_on)=$&half rise=1 from=$&det_at
 let port_from = pin_at - 0.75 * period
 meas tran port_at when v(clk)=$&half rise=1 from=$&port_from
 print photon_at anode_at det_at pin_at port_at
+
+* time the release that the photon's count sets, from its edge at the port
+meas tran rel_at when v(xdut.rel)=$&half rise=1 from=$&pin_at
+let rel_from = rel_at - period
+meas tran rel_port_at when v(clk)=$&half rise=1 from=$&rel_from
+print rel_at rel_port_at
 
 * write det_in and the flop clock for the sampling run
 let det_in = v(xdut.det_in)

@@ -41,8 +41,8 @@ proc channel_run::deck {folder title root lines} {
 }
 
 # Start ngspice on a folder's deck and return its pipe.
-proc channel_run::start {folder} {
-    return [open [list | sh -c "cd '$folder' && exec ngspice -b channel.sp > run.log 2>&1"] r]
+proc channel_run::start {folder {deck channel.sp}} {
+    return [open [list | sh -c "cd '$folder' && exec ngspice -b $deck > run.log 2>&1"] r]
 }
 
 # Read a run's log, failing on an error in it or a missing output file.
@@ -67,8 +67,8 @@ proc channel_run::check {folder name output} {
 }
 
 # Run one deck to the end and return its log.
-proc channel_run::run {folder name output} {
-    set pipe [start $folder]
+proc channel_run::run {folder name output {deck channel.sp}} {
+    set pipe [start $folder $deck]
     if {[catch {close $pipe} message]} {
         error "channel_run: $name: ngspice failed: $message"
     }
@@ -298,7 +298,9 @@ proc channel_run::main {} {
     }
 }
 
-if {[catch {channel_run::main} message]} {
-    puts stderr $message
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {channel_run::main} message]} {
+        puts stderr $message
+        exit 1
+    }
 }
