@@ -4,7 +4,7 @@ CELLS := bias_gen comparator quench_latch switch_driver anode_switches ls_up ls_
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic layout picture logic-test measure-test sim test crossings clean
+.PHONY: all netlists logic layout picture logic-test measure-test sim test crossings linearity clean
 .DELETE_ON_ERROR:
 
 all: netlists logic layout
@@ -90,6 +90,10 @@ crossings: all
 	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
 	    --out build/crossings/$$corner || exit 1; \
 	done
+
+# Run the model at every code at each corner's parameters, outside CI
+linearity: all
+	tclsh scripts/linearity.tcl
 
 clean:
 	rm -rf build spec

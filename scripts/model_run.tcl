@@ -122,15 +122,18 @@ proc model_run::compile {root folder} {
 }
 
 # Run the model at one code with one photon and return what its bench prints.
-proc model_run::model {program folder parameters code photon clock_phase} {
-    variable period
+proc model_run::model {program folder parameters code photon clock_phase {period ""}} {
+    if {$period eq ""} {
+        set period $model_run::period
+    }
+    set steps [expr {$code == 0 ? 64 : $code}]
     set arguments {}
     dict for {name value} $parameters {
         lappend arguments +$name=[format %.6g $value]
     }
     lappend arguments +clock_period=[ns $period] +clock_phase=[ns $clock_phase] +pd_release=5.25 \
-        +photon_time=[ns $photon] +code=$code +stop_time=[ns [expr {$photon + ($code + 8) * $period}]]
-    set log [file join $folder model_$code.log]
+        +photon_time=[ns $photon] +code=$code +stop_time=[ns [expr {$photon + ($steps + 8) * $period}]]
+    set log [file join $folder model_${code}_[format %.0f [ns $period]].log]
     if {[catch {exec vvp -n $program {*}$arguments > $log 2>@1} message]} {
         error "model_run: the model failed at code $code: $message"
     }
@@ -252,7 +255,9 @@ proc model_run::main {} {
     puts [format "t_rel_ns = %.6g" [expr {$latency - [ns $period] - $detection}]]
 }
 
-if {[catch {model_run::main} message]} {
-    puts stderr $message
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model_run::main} message]} {
+        puts stderr $message
+        exit 1
+    }
 }
