@@ -12,7 +12,7 @@ module model_holdoff;
     real        vth;
     int         code;
     logic       clk = 1'b0;
-    logic       pd = 1'b1;
+    logic       pd = 1'b0;
     logic       photon = 1'b0;
     logic [5:0] code_bits;
     logic       det;
@@ -45,8 +45,8 @@ module model_holdoff;
     end
 
     initial begin
-        #0.001;
-        #(pd_release - 0.001) pd = 1'b0;
+        #0.1 pd = 1'b1;
+        #(pd_release - 0.1) pd = 1'b0;
     end
 
     initial begin
