@@ -4,7 +4,7 @@ CELLS := bias_gen comparator quench_latch switch_driver anode_switches ls_up ls_
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic layout picture logic-test measure-test sim test crossings clean
+.PHONY: all netlists logic layout picture plots logic-test measure-test sim test crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists logic layout
@@ -51,6 +51,25 @@ picture: doc/layout.png
 
 doc/layout.png: $(LAYOUTS) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $@ $(LAYOUTS)
+
+# Draw the datasheet plots with matplotlib from a venv of their own
+PLOTS_VENV := build/plots-venv
+LINEARITY ?= build/linearity
+CYCLE ?= build/plots/spec/frontend/tt
+FRONTEND_SOURCES := benches/frontend.sp benches/sensor.sp spice/frontend.spice signoff/auchold.toml \
+  signoff/auchold.limits.toml scripts/frontend.tcl scripts/waveform.tcl
+
+plots: $(PLOTS_VENV)/installed $(CYCLE)/frontend.dat scripts/plots.py
+	$(PLOTS_VENV)/bin/python scripts/plots.py $(LINEARITY) $(CYCLE)/frontend.dat doc
+
+$(PLOTS_VENV)/installed:
+	@mkdir -p build
+	python3 -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib==3.11.2
+	@touch $@
+
+build/plots/spec/frontend/tt/frontend.dat: $(NETLISTS) $(LAYOUTS) build/logic/holdoff_logic.spice $(FRONTEND_SOURCES)
+	signoff sim signoff/auchold.toml frontend --corner tt --samples 0 -j 2 --out build/plots
 
 # Run the logic testbench on the RTL and on the synthesised netlist
 build/logic/holdoff_logic_rtl.vvp: rtl/holdoff_logic.sv tests/logic/holdoff_logic_tb.sv
