@@ -4,7 +4,7 @@ CELLS := bias_gen comparator quench_latch switch_driver anode_switches ls_up ls_
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic layout picture logic-test measure-test sim test crossings clean
+.PHONY: all netlists logic layout picture logic-test model-smoke model-test measure-test sim test crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists logic layout
@@ -65,6 +65,13 @@ logic-test: build/logic/holdoff_logic_rtl.vvp build/logic/holdoff_logic_gates.vv
 	vvp -n build/logic/holdoff_logic_rtl.vvp
 	@echo "logic-test: synthesised netlist"
 	vvp -n build/logic/holdoff_logic_gates.vvp
+
+# Run the timed model once, and its self-checking logic bench
+model-smoke:
+	tclsh scripts/logic_bench.tcl auchold_smoke_tb
+
+model-test:
+	tclsh scripts/logic_bench.tcl -strict
 
 # Test the bench measurements on signals with known answers
 measure-test:
