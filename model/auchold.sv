@@ -19,7 +19,7 @@ module auchold (
 
     // Integration step
     localparam real STEP_NS = 0.002;
-    localparam real SETTLED_V = 1.0e-6;
+    localparam real SETTLED_V = 1.0e-4;
 
     // Parameters
     real vdda, vth, c_anode, t_cmp, t_set, t_det, r_quench, t_sample, t_clk_rel;
@@ -198,11 +198,15 @@ module auchold (
     endtask
 
     // Integrate while the anode moves
+    // Within 0.1 mV of its target, with no avalanche left to end, the anode is
+    // set to the target and the loop sleeps until the next switch or photon,
+    // because the keeper's 350 ns time constant would keep it stepping for most
+    // of a run.
     initial begin
         wait (loaded);
         forever begin
             advance($realtime);
-            if (!avalanche && (anode_v - target_v < SETTLED_V && target_v - anode_v < SETTLED_V)) begin
+            if ((!avalanche || target_v <= STOP_V) && anode_v - target_v < SETTLED_V && target_v - anode_v < SETTLED_V) begin
                 anode_v = target_v;
                 anode = anode_v;
                 @(changed);
@@ -304,7 +308,8 @@ module auchold (
     always @(ready_due) if (ready_due == wake_count && !pd) ready_in = 1;
 
     // Hold-off terms
-    // hold-off = (N + 1 + phi) T + t_det + t_rel, each term referred to the clk pin
+    // holdoff_sum_ns = (periods + phase) T + detect_ns + release_ns, the
+    // datasheet's (N + 1 + phi) T + t_det + t_rel, each referred to the clk pin
     always @(posedge clk) begin
         if (last_pin_edge >= 0.0) period_ns = $realtime - last_pin_edge;
         last_pin_edge = $realtime;
