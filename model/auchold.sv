@@ -81,11 +81,11 @@ module auchold (
     real first_edge = 0.0;
     real release_edge = 0.0;
     real period_ns = 0.0;
-    real detect_ns = 0.0;
-    real release_ns = 0.0;
-    real phase = 0.0;
-    int  periods = 0;
-    real holdoff_sum_ns = 0.0;
+    real holdoff_t_det = 0.0;
+    real holdoff_t_rel = 0.0;
+    real holdoff_phi = 0.0;
+    int  holdoff_periods = 0;
+    real holdoff_sum = 0.0;
     bit  counted = 0;
     bit  awaiting_edge = 0;
     real last_pin_edge = -1.0;
@@ -308,19 +308,20 @@ module auchold (
     always @(ready_due) if (ready_due == wake_count && !pd) ready_in = 1;
 
     // Hold-off terms
-    // holdoff_sum_ns = (periods + phase) T + detect_ns + release_ns, the
-    // datasheet's (N + 1 + phi) T + t_det + t_rel, each referred to the clk pin
+    // hold-off = (N + 1 + phi) T + t_det + t_rel, each term referred to the clk pin
     always @(posedge clk) begin
         if (last_pin_edge >= 0.0) period_ns = $realtime - last_pin_edge;
         last_pin_edge = $realtime;
     end
 
+    // t_det, vth crossing to the latest clk edge that takes det_in
     always @(posedge det_in) if (counted) begin
         det_time = $realtime;
-        detect_ns = det_time - t_sample - rise_time;
+        holdoff_t_det = det_time - t_sample - rise_time;
         awaiting_edge = 1;
     end
 
+    // First edge that takes it, and the edge that sets rel
     always @(posedge clk_logic) if (awaiting_edge && det_logic) begin
         first_edge = $realtime - sample_delay;
         awaiting_edge = 0;
@@ -328,15 +329,16 @@ module auchold (
 
     always @(posedge rel) release_edge = logic_edge - sample_delay;
 
+    // t_rel, phi and N + 1 once the anode is back through vth
     always @(fell) begin
         holdoff_ns = fall_time - rise_time;
         if (counted && period_ns > 0.0) begin
-            periods = int'((release_edge - first_edge) / period_ns);
-            phase = (first_edge - rise_time - detect_ns) / period_ns;
-            release_ns = fall_time - release_edge;
-            holdoff_sum_ns = (periods + phase) * period_ns + detect_ns + release_ns;
+            holdoff_t_rel = fall_time - release_edge;
+            holdoff_phi = (first_edge - rise_time - holdoff_t_det) / period_ns;
+            holdoff_periods = int'((release_edge - first_edge) / period_ns);
+            holdoff_sum = (holdoff_periods + holdoff_phi) * period_ns + holdoff_t_det + holdoff_t_rel;
         end else begin
-            periods = 0;
+            holdoff_periods = 0;
         end
         holdoffs++;
     end

@@ -27,6 +27,9 @@ module auchold_model_tb;
     int    failures = 0;
     string misses[$];
 
+    // Codes run at T = 20 ns
+    int slow_codes[11] = '{1, 2, 3, 7, 15, 30, 31, 32, 48, 63, 0};
+
     // Edge records
     real pin_edge = 0.0;
     real rel_edge = 0.0;
@@ -76,16 +79,16 @@ module auchold_model_tb;
     // Datasheet terms from the parameters
     // t_det runs from the vth crossing to the decision instant, t_rel from the
     // clock edge through ls_up, the latch and driver to the anode back at vth.
-    function automatic real detect_ns();
+    function automatic real t_det_ns();
         return t_cmp + t_det - t_sample;
     endfunction
 
-    function automatic real release_ns();
+    function automatic real t_rel_ns();
         return t_clk_rel + t_ls_up + t_reset_on + 1.0e-3 * r_reset * c_anode * $ln(vdda / vth);
     endfunction
 
     function automatic real latency_ns();
-        return period + detect_ns() + release_ns();
+        return period + t_det_ns() + t_rel_ns();
     endfunction
 
     // det reaches the logic's mask t_det after cmp, or later when the data is delayed
@@ -93,7 +96,7 @@ module auchold_model_tb;
         return t_cmp + t_det + (t_sample < 0.0 ? -t_sample : 0.0);
     endfunction
 
-    // Wait for a condition with a time-out in ns; report whether it came
+    // Wait for the next hold-off to end, or give up after a limit in ns
     task automatic wait_for_holdoff(input int start, input real limit, output bit seen);
         real deadline;
         deadline = $realtime + limit;
@@ -101,11 +104,35 @@ module auchold_model_tb;
         seen = dut.holdoffs != start;
     endtask
 
+    // Wait for re-arm, with the reset switch off
     task automatic wait_armed(input real limit, output bit seen);
         real deadline;
         deadline = $realtime + limit;
         while (!(dut.arm && !dut.reset_gate && !dut.q) && $realtime < deadline) #(0.1);
         seen = dut.arm && !dut.reset_gate && !dut.q;
+    endtask
+
+    // Wait for a switch edge, or give up after a limit in ns
+    // where: 0 reset on, 1 anode back through vth, 2 reset off, 3 quench on
+    task automatic wait_switch(input int where, input real limit, output bit seen);
+        int crossings;
+        crossings = dut.crossing_count;
+        fork : guard
+            case (where)
+                0: @(posedge dut.reset_gate);
+                1: @(negedge dut.cmp);
+                2: @(negedge dut.reset_gate);
+                default: @(posedge dut.quench_gate);
+            endcase
+            #(limit);
+        join_any
+        disable guard;
+        case (where)
+            0: seen = dut.reset_gate;
+            1: seen = !dut.cmp && dut.crossing_count != crossings;
+            2: seen = !dut.reset_gate && dut.arm;
+            default: seen = dut.quench_gate;
+        endcase
     endtask
 
     task automatic fire();
@@ -213,18 +240,21 @@ module auchold_model_tb;
     task automatic wake_up(input string name, input real pd_fall);
         int  start_det, start;
         bit  armed;
-        real low, high, lead_in;
+        real   low, high, lead_in;
+        string fall;
         start_det = det_rises;
         start = dut.holdoffs;
         lead_in = t_sample > 0.0 ? t_sample : 0.0;
-        low = pd_fall + ((3.0 * period - lead_in > t_ready - t_sample + 2.0 * period) ? 3.0 * period - lead_in : t_ready - t_sample + 2.0 * period) + release_ns();
-        high = pd_fall + ((4.0 * period - lead_in > t_ready - t_sample + 3.0 * period) ? 4.0 * period - lead_in : t_ready - t_sample + 3.0 * period) + release_ns();
+        low = pd_fall + ((3.0 * period - lead_in > t_ready - t_sample + 2.0 * period) ? 3.0 * period - lead_in : t_ready - t_sample + 2.0 * period) + t_rel_ns();
+        high = pd_fall + ((4.0 * period - lead_in > t_ready - t_sample + 3.0 * period) ? 4.0 * period - lead_in : t_ready - t_sample + 3.0 * period) + t_rel_ns();
         wait_armed(high - $realtime + t_rearm + 20.0, armed);
         repeat (3) @(posedge clk);
+        fall = "never";
+        if (dut.holdoffs != start) fall = $sformatf("%.2f ns", dut.fall_time - pd_fall);
         check({name, " wake-up"}, armed && dut.holdoffs - start == 1
               && dut.fall_time > low - TOLERANCE_NS && dut.fall_time < high + TOLERANCE_NS,
-              $sformatf("anode back through vth %.2f ns after pd fell, expected %.2f to %.2f ns; %0d releases, expected 1",
-                        dut.fall_time - pd_fall, low - pd_fall, high - pd_fall, dut.holdoffs - start));
+              $sformatf("anode back through vth %s after pd fell, expected %.2f to %.2f ns; %0d releases, expected 1",
+                        fall, low - pd_fall, high - pd_fall, dut.holdoffs - start));
         check({name, " det masked in wake-up"}, det_rises == start_det && !det,
               $sformatf("%0d det pulses from pd to re-arm, expected 0", det_rises - start_det));
     endtask
@@ -249,26 +279,23 @@ module auchold_model_tb;
         detection({name, ", photon after wake-up"}, 6'd3, 0.4, holdoff);
     endtask
 
-    // A second photon timed from a point in the first one's release
-    // where: 0 inside the reset as the anode falls, 1 inside the reset
-    // after the crossing, 2 right after re-arm, 3 late in a long release
-    task automatic second_photon(input string name, input logic [5:0] value, input int where, input real offset);
+    // A second photon timed from a switch edge in the first one's release
+    // A late photon must also find rel_hv still high and keep q set past it.
+    task automatic second_photon(input string name, input logic [5:0] value, input int where, input real offset, input bit late);
         int  n, start, start_det, start_rel;
         bit  seen, in_release;
-        real first, second_rise, quench_delay, holdoff;
+        real first, second_rise, quench_delay, limit;
         n = periods_of(value);
+        limit = (n + 3) * period + latency_ns() + 20.0;
         code = value;
         start = dut.holdoffs;
         fire_at(0.3);
-        case (where)
-            0: @(posedge dut.reset_gate);
-            1: @(negedge dut.cmp);
-            2: @(negedge dut.reset_gate);
-            default: begin
-                @(posedge dut.reset_gate);
-                @(negedge dut.reset_gate);
-            end
-        endcase
+        wait_switch(where, limit, seen);
+        if (!seen) begin
+            check({name, ", first photon release"}, 0, $sformatf("no switch edge %0d within %.1f ns", where, limit));
+            recover();
+            return;
+        end
         #(offset);
         in_release = dut.rel_hv;
         start_det = det_rises;
@@ -276,31 +303,31 @@ module auchold_model_tb;
         fire();
 
         // The first hold-off ends after the second photon when that photon comes before the crossing
-        wait_for_holdoff(start, (n + 3) * period + latency_ns() + 20.0, seen);
+        wait_for_holdoff(start, limit, seen);
         first = dut.holdoff_ns;
         check({name, ", first photon hold-off"},
               seen && first >= n * period + latency_ns() - TOLERANCE_NS && first <= (n + 1) * period + latency_ns() + TOLERANCE_NS,
               $sformatf("%.3f ns, expected %.3f to %.3f ns", first, n * period + latency_ns(), (n + 1) * period + latency_ns()));
-        if (where == 3)
+        if (late)
             check({name, ", photon inside the release"}, in_release,
                   $sformatf("rel_hv %b when the photon came, expected 1", in_release));
 
         // The second photon's own quench and hold-off
         start = dut.holdoffs;
-        @(posedge dut.quench_gate or posedge pd);
+        if (!dut.quench_gate) wait_switch(3, 20.0, seen);
         second_rise = dut.rise_time;
-        quench_delay = $realtime - second_rise;
+        quench_delay = quench_time - second_rise;
         check({name, ", second photon quenched"},
-              quench_delay > t_cmp + t_set - TOLERANCE_NS && quench_delay < t_cmp + t_set + TOLERANCE_NS,
+              seen && quench_delay > t_cmp + t_set - TOLERANCE_NS && quench_delay < t_cmp + t_set + TOLERANCE_NS,
               $sformatf("quench %.3f ns after its crossing, expected %.3f ns", quench_delay, t_cmp + t_set));
-        if (where == 3) begin
+        if (late) begin
             @(negedge dut.rel_hv);
             #(1.0);
             check({name, ", q kept over the release"}, dut.q, $sformatf("q %b after rel_hv fell, expected 1", dut.q));
         end
-        wait_for_holdoff(start, (n + 3) * period + latency_ns() + 20.0, seen);
+        wait_for_holdoff(start, limit, seen);
         if (!seen) begin
-            check({name, ", second photon hold-off"}, 0, "no hold-off ended");
+            check({name, ", second photon hold-off"}, 0, $sformatf("no hold-off ended within %.1f ns", limit));
             recover();
             return;
         end
@@ -356,7 +383,7 @@ module auchold_model_tb;
         fetch("t_rearm", t_rearm);
         fetch("t_ready", t_ready);
         $display("auchold_model_tb: t_det %.3f ns, t_rel %.3f ns, L %.3f ns at T 4 ns and %.3f ns at T 20 ns",
-                 detect_ns(), release_ns(), 4.0 + detect_ns() + release_ns(), 20.0 + detect_ns() + release_ns());
+                 t_det_ns(), t_rel_ns(), 4.0 + t_det_ns() + t_rel_ns(), 20.0 + t_det_ns() + t_rel_ns());
 
         // Power-up with pd high, then wake-up
         // pd rises after time zero, because the RTL resets on its edge.
@@ -386,10 +413,10 @@ module auchold_model_tb;
         phase_sweep(6'd0, 8);
 
         $display("auchold_model_tb: photons in the release and the reset at T 4 ns");
-        second_photon("code 5 at T 4 ns, photon as the reset pulls the anode down", 6'd5, 0, 0.15);
-        second_photon("code 5 at T 4 ns, photon in the reset after the crossing", 6'd5, 1, 1.0);
-        second_photon("code 5 at T 4 ns, photon right after re-arm", 6'd5, 2, 0.05);
-        second_photon("code 1 at T 4 ns, photon right after re-arm", 6'd1, 2, 0.05);
+        second_photon("code 5 at T 4 ns, photon as the reset pulls the anode down", 6'd5, 0, 0.15, 0);
+        second_photon("code 5 at T 4 ns, photon in the reset after the crossing", 6'd5, 1, 1.0, 0);
+        second_photon("code 5 at T 4 ns, photon right after re-arm", 6'd5, 2, 0.05, 0);
+        second_photon("code 1 at T 4 ns, photon right after re-arm", 6'd1, 2, 0.05, 0);
 
         $display("auchold_model_tb: code changes during a hold-off");
         code_change(6'd30, 6'd45, 10);
@@ -398,41 +425,34 @@ module auchold_model_tb;
         code_change(6'd5, 6'd3, 4);
 
         $display("auchold_model_tb: power-down cases");
+        code = 6'd30;
+        fire_at(0.5);
+        repeat (12) @(posedge clk);
+        power_down("pd in a hold-off", 5.3 * period, 1);
         begin
-            int start;
-            code = 6'd30;
-            start = dut.holdoffs;
-            fire_at(0.5);
-            repeat (12) @(posedge clk);
-            power_down("pd in a hold-off", 5.3 * period, 1);
-        end
-        begin
+            bit seen;
             code = 6'd2;
             fire_at(0.5);
-            @(posedge dut.reset_gate);
+            wait_switch(0, 40.0, seen);
+            check("pd in a reset, reset reached", seen, "reset switch on within 40 ns of the photon");
             #(0.2);
             power_down("pd in a reset", 5.3 * period, 1);
         end
-        begin
-            @(negedge clk);
-            power_down("pd for one period while armed", period, 0);
-        end
+        @(negedge clk);
+        power_down("pd for one period while armed", period, 0);
 
         $display("auchold_model_tb: codes at T 20 ns");
         set_period(20.0);
-        begin
-            int codes[11] = '{1, 2, 3, 7, 15, 30, 31, 32, 48, 63, 0};
-            for (int index = 0; index < 11; index++) begin
-                detection($sformatf("code %0d at T 20 ns", codes[index]), codes[index], (index % 8 + 0.5) / 8.0, holdoff);
-                repeat (2) @(posedge clk);
-            end
+        foreach (slow_codes[index]) begin
+            detection($sformatf("code %0d at T 20 ns", slow_codes[index]), slow_codes[index], (index % 8 + 0.5) / 8.0, holdoff);
+            repeat (2) @(posedge clk);
         end
         phase_sweep(6'd5, 8);
 
         $display("auchold_model_tb: photons in the release and the reset at T 20 ns");
-        second_photon("code 3 at T 20 ns, photon late in the release", 6'd3, 3, 10.0);
-        second_photon("code 3 at T 20 ns, photon in the reset after the crossing", 6'd3, 1, 1.0);
-        second_photon("code 3 at T 20 ns, photon right after re-arm", 6'd3, 2, 0.05);
+        second_photon("code 3 at T 20 ns, photon late in the release", 6'd3, 2, 10.0, 1);
+        second_photon("code 3 at T 20 ns, photon in the reset after the crossing", 6'd3, 1, 1.0, 0);
+        second_photon("code 3 at T 20 ns, photon right after re-arm", 6'd3, 2, 0.05, 0);
         power_down("pd for one period while armed at T 20 ns", period, 0);
 
         finish();

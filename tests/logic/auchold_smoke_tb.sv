@@ -32,7 +32,7 @@ module auchold_smoke_tb;
             failures++;
         end else begin
             $display("smoke: code %0d, phase %.2f, hold-off %.3f ns (%0d periods, phi %.3f, t_det %.3f ns, t_rel %.3f ns, sum %.3f ns)",
-                     value, phase, dut.holdoff_ns, dut.periods, dut.phase, dut.detect_ns, dut.release_ns, dut.holdoff_sum_ns);
+                     value, phase, dut.holdoff_ns, dut.holdoff_periods, dut.holdoff_phi, dut.holdoff_t_det, dut.holdoff_t_rel, dut.holdoff_sum);
         end
         wait (!dut.reset_gate && dut.arm);
         repeat (3) @(posedge clk);
