@@ -198,6 +198,14 @@ module auchold_model_tb;
         end
         rise = dut.rise_time;
         check_holdoff(name, n);
+        check({name, " terms"},
+              dut.holdoff_periods == n + 1 && dut.holdoff_phi >= 0.0 && dut.holdoff_phi < 1.0
+              && dut.holdoff_t_det > t_det_ns() - TOLERANCE_NS && dut.holdoff_t_det < t_det_ns() + TOLERANCE_NS
+              && dut.holdoff_t_rel > t_rel_ns() - TOLERANCE_NS && dut.holdoff_t_rel < t_rel_ns() + TOLERANCE_NS
+              && dut.holdoff_sum - dut.holdoff_ns < TOLERANCE_NS && dut.holdoff_ns - dut.holdoff_sum < TOLERANCE_NS,
+              $sformatf("N + 1 of %0d, phi %.3f, t_det %.3f ns, t_rel %.3f ns, sum %.3f ns; expected %0d, 0 to 1, %.3f ns, %.3f ns and the hold-off",
+                        dut.holdoff_periods, dut.holdoff_phi, dut.holdoff_t_det, dut.holdoff_t_rel, dut.holdoff_sum,
+                        n + 1, t_det_ns(), t_rel_ns()));
         check_switches(name, quench_time - rise, anode_at_release);
 
         // det from the quench to the release

@@ -108,6 +108,8 @@ You need xschem, ngspice, Magic, Netgen, Yosys with read_slang, Icarus Verilog, 
 | `make layout` | Draws comparator and anode_switches with Magic into build/layout/. |
 | `make picture` | Writes doc/layout.png from the layouts. |
 | `make sim` | Runs the channel bench at tt and prints the hold-off of every photon, by code. |
+| `make model-smoke` | Runs the timed model for a few hold-offs with the provisional tt parameters. |
+| `make model-test` | Runs the logic bench around the timed model, outside signoff. |
 | `make crossings` | Runs the block benches once at each crossing corner, outside CI. |
 
-The leaf cells are in xschem/, the layout script in layout/, the frontend and auchold levels in spice/, the logic in rtl/, the benches and the sensor model in benches/, the scripts in scripts/ and the design notes in doc/notes/. The design review is doc/design_review.rst.
+The leaf cells are in xschem/, the layout script in layout/, the frontend and auchold levels in spice/, the logic in rtl/, the benches and the sensor model in benches/, the scripts in scripts/ and the design notes in doc/notes/. The design review is doc/design_review.rst, and the timed model and its logic bench are described in doc/model.rst.
