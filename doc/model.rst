@@ -158,4 +158,4 @@ The bench covers these cases, with its expectations taken from the parameters:
 - a photon while the reset pulls the anode down, a photon inside the reset after the crossing, a photon right after re-arm, and a photon late in a 20 ns release, each quenched with its own full hold-off
 - a code changed during a hold-off, upward and past the count, which ends at the next match, at most 64 periods later
 
-The planted fault count_clear_without_hold (tests/faults/count_clear_without_hold.patch) clears the counter on rel alone and not on hold. The edge after a release then counts the synchroniser's stale detection, and the next hold-off starts from a count of 1, so logic_bench misses the hold-off window at nearly every code.
+The planted fault count_clear_without_hold (tests/faults/count_clear_without_hold.patch) clears the counter on rel alone and not on hold. The edge after a release then counts the synchroniser's stale detection, and the next hold-off starts from a count of 1, so logic_bench misses the hold-off window at every code of both clock periods.

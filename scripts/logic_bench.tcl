@@ -12,6 +12,7 @@ foreach argument $argv {
 }
 set params tests/cases/model_tt.params
 
+# Pick the run folder
 if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
     set out $::env(SIGNOFF_DIR)
 } else {
@@ -19,6 +20,7 @@ if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
 }
 file mkdir $out
 
+# Find the kit models and the sources
 if {![info exists ::env(PDK_ROOT)]} {
     puts stderr "logic_bench: PDK_ROOT is not set"
     exit 1
