@@ -110,13 +110,15 @@ The anode node is solved exactly between switch changes. Its conductances (avala
 
 cmp rises t_cmp after the anode crosses vth on its rise and falls at the crossing on its fall. The quench latch sets q on a rising cmp only while armed, and on pd_hv. The arm flag sets when cmp is low with q clear, and clears when q sets. Each rel_hv pulse clears q once, so a photon later in the same release keeps q set until the next release. q setting drops the reset gate at once and turns the quench gate on t_set later. The keeper is on whenever the quench gate is off, as in switch_driver. The reset gate turns on t_reset_on after rel_hv and off t_rearm after the anode falls through vth.
 
+pd_hv follows pd after t_ls_up, sets q, clears the arm flag and drops ready_in, which rises again t_ready after pd falls. Raise pd after time zero, because the RTL resets on an edge of pd (design note 'holdoff_logic: pd asserted from time zero in RTL').
+
 When t_sample is positive, the logic's clock is delayed by it and rel still reaches the logic's output t_clk_rel after the pin edge. When it is negative, det_in and ready_in are delayed instead. A detection whose det_in rises before a clk edge plus t_sample is therefore taken at that edge.
 
 The hold-off runs from the anode crossing vth on its rise to the anode crossing vth on its fall, and the model splits each one into the terms of
 
     hold-off = (N + 1 + phi) T + t_det + t_rel
 
-where t_det runs from the rising crossing to the latest clk edge that still takes det_in, and t_rel from the clk edge that sets rel to the falling crossing. The hold-off lies between N T + L and (N + 1) T + L, with L = T + t_det + t_rel. With the provisional figures at tt the model gives t_det = 2.35 ns, t_rel = 2.82 ns and L = 9.17 ns at T = 4 ns. The channel bench gave 1.85 ns, 3.49 ns and 9.33 ns at tt in the CI run that the README's Results section records. The sums agree within 0.16 ns, but the split does not, so the provisional t_det, t_sample and t_rel figures must be replaced by the model bench's own.
+where t_det runs from the rising crossing to the latest clk edge that still takes det_in, and t_rel from the clk edge that sets rel to the falling crossing. The hold-off lies between N T + L and (N + 1) T + L, with L = T + t_det + t_rel. With the provisional figures at tt the model gives t_det = 2.35 ns, t_rel = 2.82 ns and L = 9.17 ns at T = 4 ns. The channel bench gave 1.85 ns, 3.49 ns and 9.33 ns at tt in the CI run that the README's Results section records. The sums agree within 0.16 ns, but the split does not, so the provisional parameters must be replaced by the model bench's own.
 
 Signals for benches
 -------------------
@@ -151,7 +153,7 @@ tests/logic/auchold_model_tb.sv drives the model and checks each case against an
 The bench covers these cases, with its expectations taken from the parameters:
 
 - every code from 1 to 63 and code 0 at T = 4 ns, one photon each at phases stepping through the period, and phase sweeps of eight photons at codes 1, 30 and 0
-- eleven codes spread from 1 to 0 at T = 20 ns, and a phase sweep of eight photons at code 5
+- eleven codes from 1 to 63 and code 0 at T = 20 ns, and a phase sweep of eight photons at code 5
 - for each hold-off, the window N T + L to (N + 1) T + L, the model's own terms, the quench delay t_cmp + t_set, the anode at vdda at the release and below 50 mV after re-arm, and det rising t_cmp + t_det after the crossing and falling within t_clk_rel of the release edge, once
 - power-up with pd high, then the wake-up, with det masked and the release inside the window that the ready flag and the two synchronisers allow
 - pd raised during a hold-off, during a reset and for one period while armed at T = 4 ns, and for one period at T = 20 ns, each followed by a wake-up and a normal hold-off
