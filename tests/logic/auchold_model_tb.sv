@@ -113,7 +113,8 @@ module auchold_model_tb;
     endtask
 
     // Wait for a switch edge, or give up after a limit in ns
-    // where: 0 reset on, 1 anode back through vth, 2 reset off, 3 quench on
+    // where: 0 reset on, 1 anode back through vth, 2 reset off, 3 quench on,
+    // 4 anode falling through 1.5 V in the reset, where the diode is above breakdown
     task automatic wait_switch(input int where, input real limit, output bit seen);
         int crossings;
         crossings = dut.crossing_count;
@@ -122,6 +123,10 @@ module auchold_model_tb;
                 0: @(posedge dut.reset_gate);
                 1: @(negedge dut.cmp);
                 2: @(negedge dut.reset_gate);
+                4: begin
+                    @(posedge dut.reset_gate);
+                    wait (dut.anode_v < 1.5);
+                end
                 default: @(posedge dut.quench_gate);
             endcase
             #(limit);
@@ -131,6 +136,7 @@ module auchold_model_tb;
             0: seen = dut.reset_gate;
             1: seen = !dut.cmp && dut.crossing_count != crossings;
             2: seen = !dut.reset_gate && dut.arm;
+            4: seen = dut.reset_gate && dut.anode_v < 1.5;
             default: seen = dut.quench_gate;
         endcase
     endtask
@@ -346,6 +352,38 @@ module auchold_model_tb;
               $sformatf("%0d det pulses and %0d releases, expected 1 and 1", det_rises - start_det, rel_rises - start_rel));
     endtask
 
+    // A photon while the anode is still above the excess bias
+    // The diode is below breakdown, so no avalanche starts and the channel
+    // re-arms after the first photon's hold-off alone.
+    task automatic blind_photon(input string name, input logic [5:0] value, input real offset);
+        int  n, start, start_det, start_rel;
+        bit  seen;
+        real limit, level;
+        n = periods_of(value);
+        limit = (n + 3) * period + latency_ns() + 20.0;
+        code = value;
+        start = dut.holdoffs;
+        start_det = det_rises;
+        start_rel = rel_rises;
+        fire_at(0.3);
+        wait_switch(0, limit, seen);
+        if (!seen) begin
+            check({name, ", first photon release"}, 0, $sformatf("no reset within %.1f ns", limit));
+            recover();
+            return;
+        end
+        #(offset);
+        level = dut.anode_v;
+        fire();
+        check({name, ", anode above the excess bias"}, level > 2.0, $sformatf("anode %.3f V at the photon, expected above 2.0 V", level));
+        wait_armed(t_rearm + 20.0, seen);
+        repeat (4) @(posedge clk);
+        check({name, ", no second detection"},
+              seen && dut.holdoffs - start == 1 && det_rises - start_det == 1 && rel_rises - start_rel == 1 && !dut.q,
+              $sformatf("%0d hold-offs, %0d det pulses and %0d releases, expected 1, 1 and 1, and re-armed",
+                        dut.holdoffs - start, det_rises - start_det, rel_rises - start_rel));
+    endtask
+
     // A code changed while a hold-off runs, at a known count
     // The hold-off ends at the first count whose successor matches the new code,
     // which wraps past 63 when the counter has already passed it.
@@ -421,7 +459,8 @@ module auchold_model_tb;
         phase_sweep(6'd0, 8);
 
         $display("auchold_model_tb: photons in the release and the reset at T 4 ns");
-        second_photon("code 5 at T 4 ns, photon as the reset pulls the anode down", 6'd5, 0, 0.15, 0);
+        blind_photon("code 5 at T 4 ns, photon 0.15 ns after the reset switch turns on", 6'd5, 0.15);
+        second_photon("code 5 at T 4 ns, photon as the reset pulls the anode through 1.5 V", 6'd5, 4, 0.0, 0);
         second_photon("code 5 at T 4 ns, photon in the reset after the crossing", 6'd5, 1, 1.0, 0);
         second_photon("code 5 at T 4 ns, photon right after re-arm", 6'd5, 2, 0.05, 0);
         second_photon("code 1 at T 4 ns, photon right after re-arm", 6'd1, 2, 0.05, 0);
