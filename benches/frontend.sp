@@ -59,7 +59,7 @@ bphoton photon 0 v = v(plain) + v(after_reset) + v(inside_reset)
 
 .control
 save v(photon) v(anode) v(xdut.vth) v(xdut.cmp) v(xdut.quench_n) v(xdut.reset_g) v(xdut.q) v(rel) v(det_in) v(vdda) v(vddd)
-tran 50p 600n
+tran 100p 600n
 let vth = v(xdut.vth)
 let cmp = v(xdut.cmp)
 let quench_n = v(xdut.quench_n)

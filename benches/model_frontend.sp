@@ -31,7 +31,7 @@ xprobe probe quench_copy reset_copy keep_copy vdda 0 anode_switches
 set num_threads=1
 save v(pd) v(ready_in) v(photon) v(anode) v(xdut.vth) v(xdut.cmp) v(xdut.quench_n) v(xdut.reset_g) v(xdut.rel_hv)
 + v(rel) v(det_in) v(vdda) v(vddd) i(vprobe)
-tran 20p 200n
+tran 0.1n 200n
 let half = 0.5 * v(vddd)[0]
 let half_a = 0.5 * v(vdda)[0]
 let supply = v(vdda)[0]
