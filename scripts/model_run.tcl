@@ -15,8 +15,9 @@ namespace eval model_run {
     variable quench_from_v 2.2
     variable quench_short_v 0.3
 
-    # Kit cell models for the logic inside the model, with no delay of their own: the model adds
-    # the measured clock to rel and decision instant.
+    # Kit cell models for the logic inside the model. Their unit delay of 20 ps keeps the kit
+    # flops and the RTL registers from sampling each other in one time step, and the model
+    # times rel from the clock edge itself.
     variable kit_verilog $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 }
 
@@ -116,7 +117,7 @@ proc model_run::compile {root folder} {
     set sources [list $kit_verilog/primitives.v $kit_verilog/sky130_fd_sc_hd.v \
         [file join $root rtl holdoff_logic.sv] [file join $root model auchold.sv] [file join $root benches model_holdoff.sv]]
     puts "model_run: compiling the model in $folder"
-    if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o [file join $folder model.vvp] {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -DFUNCTIONAL {-DUNIT_DELAY=#0.02} -o [file join $folder model.vvp] {*}$sources 2>@1} message]} {
         error "model_run: iverilog failed: $message"
     }
     return [file join $folder model.vvp]
