@@ -51,7 +51,7 @@ The plan of auchold was read against the specification before any circuit was dr
      - A photon 20 to 100 ps before the synchroniser's sampling edge is counted one period later on transistors than in a model that samples exactly at the edge.
      - serious
      - The model bench places its photons at least 1 ns from the sampling instant measured on the transistors.
-     - model bench at every corner, which is not built yet (listed as pending)
+     - model bench at every corner (row model_holdoff), which calibrates the sampling instant on the channel's own synchroniser and places its photon half a period from it
    * - R9
      - The channel run had been budgeted at 3.6 us but placed 10 photons a code, and the model bench repeated codes 30 and 63 on transistors, so CI would pass 30 minutes.
      - minor
