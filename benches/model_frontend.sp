@@ -60,7 +60,7 @@ let rearm_at = -1
 meas tran pd_at when v(pd)=$&half fall=1
 meas tran ready_at when v(ready_in)=$&half rise=1 from=$&pd_at
 meas tran vth find v(xdut.vth) at=145n
-meas tran keeper_current find i(vprobe) at=145n
+meas tran keeper_current avg i(vprobe) from=125n to=145n
 
 * photon to quench and detection
 meas tran photon_at when v(photon)=0.5 rise=1
