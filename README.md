@@ -111,5 +111,7 @@ You need xschem, ngspice, Magic, Netgen, Yosys with read_slang, Icarus Verilog, 
 | `make model-smoke` | Runs the timed model for a few hold-offs with the provisional tt parameters. |
 | `make model-test` | Runs the logic bench around the timed model, outside signoff. |
 | `make crossings` | Runs the block benches once at each crossing corner, outside CI. |
+| `make linearity` | Runs the model bench at tt, ss_cold and ff_hot, then the model at every code at T = 4 and 20 ns with each corner's parameters, outside CI, into build/linearity/. |
+| `make plots` | Installs matplotlib into build/plots-venv and draws the datasheet's plots from the frontend bench at tt and the tables of `make linearity`. |
 
 The leaf cells are in xschem/, the layout script in layout/, the frontend and auchold levels in spice/, the logic in rtl/, the benches and the sensor model in benches/, the scripts in scripts/ and the design notes in doc/notes/. The design review is doc/design_review.rst, and the timed model and its logic bench are described in doc/model.rst.
