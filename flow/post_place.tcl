@@ -1,0 +1,4 @@
+# After port buffering
+
+# Free rel for repair
+unset_dont_touch [get_nets rel]
