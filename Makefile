@@ -4,10 +4,10 @@ CELLS := bias_gen comparator quench_latch switch_driver anode_switches ls_up ls_
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic layout picture logic-test measure-test sim test crossings clean
+.PHONY: all netlists logic flow layout picture logic-test measure-test sim test crossings clean
 .DELETE_ON_ERROR:
 
-all: netlists logic layout
+all: netlists logic flow layout
 
 netlists: $(NETLISTS)
 
@@ -33,6 +33,20 @@ build/logic/holdoff_logic.json: build/logic/holdoff_logic.v
 
 build/logic/holdoff_logic.spice: build/logic/holdoff_logic.json scripts/logic_spice.tcl
 	tclsh scripts/logic_spice.tcl
+
+# Place and route the logic with the stock flow, and convert the routed netlist
+FLOW_SOURCES := flow/flow.tcl flow/config.mk flow/constraint.sdc flow/pre_place.tcl flow/post_place.tcl flow/post_cts.tcl
+
+flow: build/flow/holdoff_logic.spice
+
+build/flow/holdoff_logic.v: build/logic/holdoff_logic.v $(FLOW_SOURCES)
+	tclsh flow/flow.tcl build/flow
+
+build/flow/holdoff_logic.json: build/flow/holdoff_logic.v scripts/routed_json.tcl
+	yosys -q -l build/flow/routed_json.log -c scripts/routed_json.tcl
+
+build/flow/holdoff_logic.spice: build/flow/holdoff_logic.json scripts/logic_spice.tcl
+	tclsh scripts/logic_spice.tcl $< $@
 
 # Draw the comparator and the anode switches in batch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -32,7 +32,16 @@ set log [file join $work flow.log]
 set command [list timeout 900 make -f $::env(FLOW_HOME)/Makefile -C $work \
     DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work \
     FLOW_HOME=$::env(FLOW_HOME) finish]
-if {[catch {exec {*}$command >& $log} message]} {
+set output [open $log w]
+set pipe [open |[concat $command [list 2>@1]] r]
+while {[gets $pipe line] >= 0} {
+    puts $output $line
+    if {[regexp {^Running \S+, stage (\S+)} $line -> stage]} {
+        puts "flow: stage $stage"
+    }
+}
+close $output
+if {[catch {close $pipe}]} {
     puts stderr [exec tail -n 30 $log]
     fail "the flow stopped; see $log"
 }
@@ -45,4 +54,17 @@ foreach file {6_final.odb 6_final.v 6_final.def 6_final.spef} {
         fail "the flow wrote no $file"
     }
 }
-puts "flow: routed netlist [file join $results 6_final.v]"
+
+# Write the routed netlist with every cell
+# The flow's own 6_final.v leaves out the tap and fill cells, and this netlist keeps them, so that
+# the SPICE conversion sees every cell of the layout.
+set netlist [file join $work holdoff_logic.v]
+set script [file join $work write_netlist.tcl]
+set handle [open $script w]
+puts $handle "read_db [file join $results 6_final.odb]"
+puts $handle "write_verilog $netlist"
+close $handle
+if {[catch {exec openroad -no_init -exit $script >& [file join $work write_netlist.log]}] || ![file exists $netlist]} {
+    fail "openroad wrote no routed netlist; see [file join $work write_netlist.log]"
+}
+puts "flow: wrote $netlist"

@@ -3,8 +3,8 @@
 package require json
 
 set top holdoff_logic
-set input build/logic/$top.json
-set output build/logic/$top.spice
+set input [lindex [concat $argv build/logic/$top.json] 0]
+set output [lindex [concat [lrange $argv 1 end] build/logic/$top.spice] 0]
 set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 set ports {clk code0 code1 code2 code3 code4 code5 pd det_in ready_in rel det vddd vss}
 set supplies {VPWR vddd VPB vddd VGND vss VNB vss}
@@ -18,7 +18,9 @@ proc fail {message} {
 puts "logic_spice: reading [file tail $kit]"
 set handle [open $kit]
 set pin_order [dict create]
+set devices [dict create]
 set line ""
+set current ""
 while {[gets $handle part] >= 0} {
     if {[string match +* $part]} {
         append line " [string range $part 1 end]"
@@ -26,6 +28,12 @@ while {[gets $handle part] >= 0} {
     }
     if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name pins]} {
         dict set pin_order $name [regexp -all -inline {\S+} $pins]
+        dict set devices $name 0
+        set current $name
+    } elseif {[regexp -nocase {^\.ends} $line]} {
+        set current ""
+    } elseif {$current ne "" && [regexp -nocase {^[xmrcd]} $line]} {
+        dict incr devices $current
     }
     set line $part
 }
@@ -103,10 +111,18 @@ set lines [list "* $top, kit cell instances from [file tail $input]" ".subckt $t
 set count 0
 set spare 0
 set instances [dict create]
+set dropped [dict create]
 dict for {cell info} [dict get $module cells] {
     set type [dict get $info type]
     if {![dict exists $pin_order $type]} {
         fail "cell $cell has type $type, which is no kit cell"
+    }
+    # Drop cells with no devices
+    # Tap and fill cells are empty in the kit's SPICE. Decap cells hold transistors, so they stay, because
+    # their leakage counts in power-down and their capacitance on the supply.
+    if {[dict get $devices $type] == 0} {
+        dict incr dropped $type
+        continue
     }
     set connections [dict get $info connections]
     set nodes {}
@@ -143,3 +159,6 @@ dict for {type number} $instances {
     incr total $number
 }
 puts "logic_spice: wrote $output with $total cells"
+dict for {type number} $dropped {
+    puts "logic_spice: dropped $number $type, which has no devices"
+}
