@@ -24,9 +24,11 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export DONT_USE_CELLS = sky130_fd_sc_hd__*_4 sky130_fd_sc_hd__*_6 sky130_fd_sc_hd__*_8 \
     sky130_fd_sc_hd__*_12 sky130_fd_sc_hd__*_16
 
-# Build the tree with no dummy loads
-# A dummy load is a cell with a floating output that leaks and stops the flow's final images.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+# Build the tree with no dummy loads and no delay buffers
+# A dummy load is a cell with a floating output that leaks and stops the flow's final images. The
+# delay buffers balanced the synchroniser flops against the clock gate with four clkbuf_2 on the
+# ungated clock, which added 31 uA to the armed current.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
     -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2}
 
 # Keep the release flop on the rel port
