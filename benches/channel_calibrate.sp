@@ -2,7 +2,7 @@
 
 .control
 set num_threads=1
-save v(photon) v(anode) v(xdut.xfe.vth) v(xdut.det_in) v(clk) v(xdut.xlogic.clk_on) v(vddd)
+save v(photon) v(anode) v(xdut.xfe.vth) v(xdut.det_in) v(clk) v(xdut.xlogic.det_sync_clock) v(vddd)
 tran 0.1n 240n
 
 * time the photon, its anode crossing and det_in
@@ -13,15 +13,15 @@ meas tran anode_at when over=0 rise=1 from=$&photon_at
 meas tran det_at when v(xdut.det_in)=$&half rise=1 from=$&photon_at
 
 * find the clock edge that samples det_in, at the flop and at the port
-meas tran pin_at when v(xdut.xlogic.clk_on)=$&half rise=1 from=$&det_at
+meas tran pin_at when v(xdut.xlogic.det_sync_clock)=$&half rise=1 from=$&det_at
 let port_from = pin_at - 0.75 * period
 meas tran port_at when v(clk)=$&half rise=1 from=$&port_from
 print photon_at anode_at det_at pin_at port_at
 
 * write det_in and the flop clock for the sampling run
 let det_in = v(xdut.det_in)
-let clk_on = v(xdut.xlogic.clk_on)
+let sync_clock = v(xdut.xlogic.det_sync_clock)
 set wr_singlescale
 set wr_vecnames
-wrdata sampling.dat det_in clk_on
+wrdata sampling.dat det_in sync_clock
 .endc

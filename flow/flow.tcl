@@ -59,12 +59,11 @@ foreach file {6_final.odb 6_final.v 6_final.def 6_final.spef} {
 # The flow's own 6_final.v leaves out the tap and fill cells, and this netlist keeps them, so that
 # the SPICE conversion sees every cell of the layout.
 set netlist [file join $work holdoff_logic.v]
-set script [file join $work write_netlist.tcl]
-set handle [open $script w]
-puts $handle "read_db [file join $results 6_final.odb]"
-puts $handle "write_verilog $netlist"
-close $handle
-if {[catch {exec openroad -no_init -exit $script >& [file join $work write_netlist.log]}] || ![file exists $netlist]} {
-    fail "openroad wrote no routed netlist; see [file join $work write_netlist.log]"
+set log [file join $work netlist.log]
+set ::env(RESULTS) $results
+set ::env(NETLIST) $netlist
+if {[catch {exec openroad -no_init -exit [file join $root flow netlist.tcl] >& $log}] || ![file exists $netlist]} {
+    fail "openroad wrote no routed netlist; see $log"
 }
+puts "flow: [exec sed -n {s/^netlist: //p} $log]"
 puts "flow: wrote $netlist"

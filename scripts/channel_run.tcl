@@ -122,7 +122,7 @@ proc channel_run::replay {folder table timing shifts} {
     set from [expr {$pin - 1.5 * $period}]
     set to [expr {$pin + 0.5 * $period}]
     set data [points $time [waveform::column $table det_in] $from $to]
-    set clock [points $time [waveform::column $table clk_on] $from $to]
+    set clock [points $time [waveform::column $table sync_clock] $from $to]
 
     # Delay everything by base so that no shift needs a negative delay
     set base [expr {1e-9 - min(0.0, [tcl::mathfunc::min {*}$shifts])}]

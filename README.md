@@ -100,14 +100,15 @@ The sign-off verdicts are SIGNOFF PASS for frontend_core and SIGNOFF OPEN for au
 
 ## Commands
 
-You need xschem, ngspice, Magic, Netgen, Yosys with read_slang, Icarus Verilog, tclsh with tcllib, a Python with the klayout module in $PYTHON_EXE (for the picture), the sky130A PDK under $PDK_ROOT, and signoff, the project's sign-off command. signoff is a tool that the project needs and does not contain. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need xschem, ngspice, Magic, Netgen, Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, tclsh with tcllib, a Python with the klayout module in $PYTHON_EXE (for the picture), the sky130A PDK under $PDK_ROOT, and signoff, the project's sign-off command. signoff is a tool that the project needs and does not contain. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make test` | Builds every netlist and the layout from source, runs the measurement tests and the logic testbench, then `signoff run signoff/frontend_core.toml` and `signoff run signoff/auchold.toml`, each whole. This is the test command that CI runs. |
+| `make flow` | Places and routes holdoff_logic with the stock OpenROAD flow (sky130hd) into build/flow/, and converts the routed netlist to kit-cell SPICE for the benches. |
 | `make layout` | Draws comparator and anode_switches with Magic into build/layout/. |
 | `make picture` | Writes doc/layout.png from the layouts. |
 | `make sim` | Runs the channel bench at tt and prints the hold-off of every photon, by code. |
 | `make crossings` | Runs the block benches once at each crossing corner, outside CI. |
 
-The leaf cells are in xschem/, the layout script in layout/, the frontend and auchold levels in spice/, the logic in rtl/, the benches and the sensor model in benches/, the scripts in scripts/ and the design notes in doc/notes/. The design review is doc/design_review.rst.
+The leaf cells are in xschem/, the layout script in layout/, the frontend and auchold levels in spice/, the logic in rtl/, its flow configuration and constraints in flow/, the benches and the sensor model in benches/, the scripts in scripts/ and the design notes in doc/notes/. The design review is doc/design_review.rst.
