@@ -54,11 +54,13 @@ while runs lt 2
   print wake_ns
 
   * every release after the first, and every det pulse, is spurious
+  * The edge counts are rounded, because a mean times the number of points
+  * can come out as 0.9999999999999999 for one edge.
   let points = length(time)
   let rel_high = v(xdut.rel) gt low
   let det_high = v(det) gt low
-  let rel_edges = mean((rel_high[1,points-1] - rel_high[0,points-2]) gt 0) * (points - 1)
-  let det_edges = mean((det_high[1,points-1] - det_high[0,points-2]) gt 0) * (points - 1)
+  let rel_edges = floor(mean((rel_high[1,points-1] - rel_high[0,points-2]) gt 0) * (points - 1) + 0.5)
+  let det_edges = floor(mean((det_high[1,points-1] - det_high[0,points-2]) gt 0) * (points - 1) + 0.5)
   let spurious_counts = rel_edges - 1 + det_edges
   if rel_edges lt 1
     let spurious_counts = 1 + det_edges
