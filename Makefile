@@ -35,7 +35,8 @@ build/logic/holdoff_logic.spice: build/logic/holdoff_logic.json scripts/logic_sp
 	tclsh scripts/logic_spice.tcl
 
 # Place and route the logic with the stock flow, and convert the routed netlist
-FLOW_SOURCES := flow/flow.tcl flow/config.mk flow/constraint.sdc flow/pre_place.tcl flow/post_place.tcl flow/post_cts.tcl
+FLOW_SOURCES := flow/flow.tcl flow/config.mk flow/constraint.sdc flow/pre_place.tcl flow/post_place.tcl flow/post_cts.tcl \
+    flow/netlist.tcl
 
 flow: build/flow/holdoff_logic.spice
 

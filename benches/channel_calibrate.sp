@@ -2,7 +2,7 @@
 
 .control
 set num_threads=1
-save v(photon) v(anode) v(xdut.xfe.vth) v(xdut.det_in) v(clk) v(xdut.xlogic.det_sync_clock) v(vddd)
+save v(photon) v(anode) v(xdut.xfe.vth) v(xdut.det_in) v(clk) v(xdut.xlogic.det_sync_data) v(xdut.xlogic.det_sync_clock) v(vddd)
 tran 0.1n 240n
 
 * time the photon, its anode crossing and det_in
@@ -18,10 +18,10 @@ let port_from = pin_at - 0.75 * period
 meas tran port_at when v(clk)=$&half rise=1 from=$&port_from
 print photon_at anode_at det_at pin_at port_at
 
-* write det_in and the flop clock for the sampling run
-let det_in = v(xdut.det_in)
+* write the flop's data and clock for the sampling run
+let sync_data = v(xdut.xlogic.det_sync_data)
 let sync_clock = v(xdut.xlogic.det_sync_clock)
 set wr_singlescale
 set wr_vecnames
-wrdata sampling.dat det_in sync_clock
+wrdata sampling.dat sync_data sync_clock
 .endc

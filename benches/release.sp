@@ -39,7 +39,7 @@ vphoton photon 0 pulse(0 1 {first_photon} 20p 20p 100p {spacing} {photons})
 
 .control
 set num_threads=1
-save v(xdut.xlogic.det_sync_clock) v(xdut.rel) v(xdut.xfe.rel_hv) v(xdut.xfe.q) v(xdut.det_in) v(vdda) v(vddd)
+save v(xdut.xlogic.det_sync_clock) v(xdut.rel) v(xdut.xfe.rel_hv) v(xdut.xfe.q) v(xdut.xlogic.det_sync_data) v(vdda) v(vddd)
 tran 0.1n $&stop
 let half = 0.5 * v(vddd)[0]
 let half_a = 0.5 * v(vdda)[0]
@@ -73,7 +73,7 @@ while k le releases
   meas tran next_at when v(xdut.xlogic.det_sync_clock)=$&half rise=1 from=$&rel_at
   meas tran rel_hv_at when v(xdut.xfe.rel_hv)=$&half_a rise=1 from=$&rel_at
   meas tran q_at when v(xdut.xfe.q)=$&half_a fall=1 from=$&rel_hv_at
-  meas tran det_at when v(xdut.det_in)=$&half fall=1 from=$&q_at
+  meas tran det_at when v(xdut.xlogic.det_sync_data)=$&half fall=1 from=$&q_at
   if rel_at le 0
     let missing = missing + 1
   end
@@ -87,7 +87,7 @@ while k le releases
     let missing = missing + 1
   end
 
-  * margin from det_in low to the edge after the one that set rel
+  * margin from det_in low at the flop's data pin to the edge after the one that set rel
   let margin = (next_at - det_at) * 1e9
   echo release $&k at $&rel_at s: margin $&margin ns
   if margin lt release_margin_ns

@@ -113,7 +113,7 @@ proc channel_run::calibrate {root folder} {
     return [printed [run $folder calibration sampling.dat] {photon_at anode_at det_at pin_at port_at}]
 }
 
-# Replay det_in and the flop clock of the calibration into a row of flops, each with its data
+# Replay the flop's data and clock of the calibration into a row of flops, each with its data
 # edge shifted by one of the shifts, and return which of them caught it.
 proc channel_run::replay {folder table timing shifts} {
     variable period
@@ -121,7 +121,7 @@ proc channel_run::replay {folder table timing shifts} {
     set pin [dict get $timing pin_at]
     set from [expr {$pin - 1.5 * $period}]
     set to [expr {$pin + 0.5 * $period}]
-    set data [points $time [waveform::column $table det_in] $from $to]
+    set data [points $time [waveform::column $table sync_data] $from $to]
     set clock [points $time [waveform::column $table sync_clock] $from $to]
 
     # Delay everything by base so that no shift needs a negative delay
