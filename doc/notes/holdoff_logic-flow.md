@@ -20,7 +20,7 @@ With the first tree the armed current at tt rose from 229 uA to 261 uA, and the 
 
 ## Benches timed det_in against the tree's root
 
-The release and channel benches timed det_in against clk_on, which was the synchronisers' clock in the synthesised netlist. In the routed netlist clk_on is the root of the tree, about two clock buffers ahead of the flops. The flow now names the clock net of the first detection synchroniser flop det_sync_clock (flow/netlist.tcl), and both benches measure at that net.
+The release and channel benches timed det_in against clk_on, which was the synchronisers' clock in the synthesised netlist. In the routed netlist clk_on is the root of the tree, two clock buffers ahead of the flops, and det_in reaches the first flop through a port buffer. At tt the channel bench then put all three edge photon pairs on one side of the true sampling instant (edge_pairs_unsplit = 3), because its replay of det_in and clk_on into kit flops no longer matched the flop in the channel. The flow now names the clock and data nets of the first detection synchroniser flop det_sync_clock and det_sync_data (flow/netlist.tcl), and both benches measure there.
 
 ## Icarus and unknown outputs
 
