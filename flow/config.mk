@@ -14,6 +14,8 @@ export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export HOLDOFF_SDC = $(PROJECT_ROOT)/flow/constraint.sdc
 
 # Time the slow and fast corners
+# The kit has no view at 1.62 V or 1.98 V. The nearest ones are taken at -40 C, which is slower than
+# 100 C at 1.60 V and faster for the small loads of hold paths at 1.95 V.
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
@@ -26,8 +28,8 @@ export DONT_USE_CELLS = sky130_fd_sc_hd__*_4 sky130_fd_sc_hd__*_6 sky130_fd_sc_h
 
 # Build the tree with no dummy loads and no delay buffers
 # A dummy load is a cell with a floating output that leaks and stops the flow's final images. The
-# delay buffers balanced the synchroniser flops against the clock gate with four clkbuf_2 on the
-# ungated clock, which added 31 uA to the armed current.
+# delay buffers balanced the synchroniser flops against the clock gate and put six more clkbuf_2 on
+# the ungated clock, which added 21 uA to the armed current at tt.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
     -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2}
 
