@@ -146,6 +146,6 @@ The plan of auchold was read against the specification before any circuit was dr
      - The current rows simulate the synthesised logic, while the routed logic that ships can carry clock-tree, port and hold buffers. A few more cells would use up the power-down and armed margins unseen.
      - serious
      - Once the flow runs, its routed netlist is written out and its transistor view replaces the synthesised one in the channel, armed, powerdown and wakeup benches.
-     - not built yet (listed as pending under logic_flow)
+     - channel, armed, powerdown and wakeup benches on the routed netlist of flow/ (build/flow/holdoff_logic.spice), with 6 clock buffers, 10 port buffers and 2 hold buffers; the flow keeps rel free of a port buffer, and builds its clock tree without delay buffers after they had raised the armed current from 229 to 261 uA (design note on closing the flow)
 
 The fix of R2 also changed the logic. Its hold bit ignores the synchroniser for one edge after a release instead of waiting to see det_in low, so det_in must be low before the synchroniser's next clock edge, or the next hold-off starts one count short. The release bench measures the time from det_in low to that edge, and the rows release_margin, release_margin_mismatch and release_margin_hot hold it to at least 1 ns at every corner, under mismatch and at ss, 3.0 V, 85 C.
