@@ -41,7 +41,7 @@ Ports
 Parameters
 ----------
 
-The model holds no figure of the macro. It reads every parameter at time 0 as a plusarg (``+t_cmp=1.0``) and stops with ``$fatal``, naming each one that is missing. The model bench measures them from block simulations at each corner. tests/cases/model_tt.params holds provisional figures at tt, as lines of a name and a value, with ``#`` starting a comment line.
+The model holds no figure of the macro. It reads every parameter at time 0 as a plusarg (``+t_cmp=1.0``) and stops with ``$fatal``, naming each one that is missing. The model bench measures them at each corner and writes them to model.params in its run folder, as lines of a name and a value, with ``#`` starting a comment line. tests/cases/model_tt.params is a copy of that file at tt, which the logic bench reads.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,18 @@ The hold-off runs from the anode crossing vth on its rise to the anode crossing 
 
     hold-off = (N + 1 + phi) T + t_det + t_rel
 
-where t_det runs from the rising crossing to the latest clk edge that still takes det_in, and t_rel from the clk edge that sets rel to the falling crossing. The hold-off lies between N T + L and (N + 1) T + L, with L = T + t_det + t_rel. With the provisional figures at tt the model gives t_det = 2.35 ns, t_rel = 2.82 ns and L = 9.17 ns at T = 4 ns. The channel bench gave 1.85 ns, 3.49 ns and 9.33 ns at tt in the CI run that the README's Results section records. The sums agree within 0.16 ns, but the split does not, so the provisional parameters must be replaced by the model bench's own.
+where t_det runs from the rising crossing to the latest clk edge that still takes det_in, and t_rel from the clk edge that sets rel to the falling crossing. The hold-off lies between N T + L and (N + 1) T + L, with L = T + t_det + t_rel. With the parameters at tt the model gives t_det = 1.82 ns, t_rel = 3.64 ns and L = 9.46 ns at T = 4 ns (make linearity at 18a94a6).
+
+Model bench
+-----------
+
+The model bench (scripts/model_run.tcl, bench model) makes the parameters and compares the model with the transistors at each corner. It runs three simulations of the transistor netlists that signoff gives it:
+
+- The front end alone (benches/model_frontend.sp), with the sensor, one photon and a release of one period from a 1 kohm source. It gives vth, c_anode (from the anode's rise to vth through 250 ohm toward 2.0 V), the delays t_cmp to t_rearm, r_quench and r_reset (from the anode's swings, as effective resistances on c_anode), r_keeper (from a copy of the switches with the anode held at 0.1 V) and t_ready.
+- The channel's calibration run of the channel bench, one photon at code 1, with the replay of det_in and the synchroniser's clock into kit flops. It gives the sampling instant, t_sample and t_clk_rel, with the logic in its place and its real loads.
+- The channel at codes 30 and 63, one photon each, placed half a period (2 ns) from the measured sampling instant.
+
+The model then runs at the same codes with the same photon time and clock phase, and the bench prints holdoff_error_ns, the larger difference between the model's and the transistors' hold-offs (row model_holdoff), and the model's latency latency_ns with its t_det_ns and t_rel_ns (row model_latency). All three simulations step at up to 0.1 ns, as the channel deck does.
 
 Signals for benches
 -------------------

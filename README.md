@@ -109,7 +109,7 @@ You need xschem, ngspice, Magic, Netgen, Yosys with read_slang, Icarus Verilog, 
 | `make layout` | Draws comparator and anode_switches with Magic into build/layout/. |
 | `make picture` | Writes doc/layout.png from the layouts. |
 | `make sim` | Runs the channel bench at tt and prints the hold-off of every photon, by code. |
-| `make model-smoke` | Runs the timed model for a few hold-offs with the provisional tt parameters. |
+| `make model-smoke` | Runs the timed model for a few hold-offs with the model bench's tt parameters (tests/cases/model_tt.params). |
 | `make model-test` | Runs the logic bench around the timed model, outside signoff. |
 | `make crossings` | Runs the block benches once at each crossing corner, outside CI. |
 | `make linearity` | Runs the model bench at tt, ss_cold and ff_hot, then the model at every code at T = 4 and 20 ns with each corner's parameters, outside CI, into build/linearity/. |
