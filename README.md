@@ -4,6 +4,8 @@ auchold is an active quench, counter-timed hold-off and automatic reset channel 
 
 The analog blocks are thick-oxide (g5v0d10v5) devices on 3.0 to 3.6 V, and the logic is sky130_fd_sc_hd on 1.62 to 1.98 V, over -40 to 85 C.
 
+The [datasheet](doc/datasheet.rst) gives the ports, operating conditions, hold-off, power-up and electrical characteristics for integration, and the [timed model](doc/model.rst) describes the SystemVerilog model and its benches.
+
 ## Block diagram
 
 ```
