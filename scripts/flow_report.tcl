@@ -4,14 +4,20 @@ package require json
 
 namespace eval flow_report {}
 
-# Worst setup and hold slack from the final metrics
-proc flow_report::slacks {metrics_file} {
-    if {![file exists $metrics_file]} {
-        error "flow_report: $metrics_file is missing"
+# Read a whole report, failing if it is missing
+proc flow_report::read_text {path} {
+    if {![file exists $path]} {
+        error "flow_report: $path is missing"
     }
-    set handle [open $metrics_file]
+    set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Worst setup and hold slack from the final metrics
+proc flow_report::slacks {metrics_file} {
+    set text [read_text $metrics_file]
     if {[catch {::json::json2dict $text} metrics]} {
         error "flow_report: $metrics_file is no JSON"
     }
@@ -27,12 +33,7 @@ proc flow_report::slacks {metrics_file} {
 
 # Liberty corners that the final report read
 proc flow_report::corners {log_file} {
-    if {![file exists $log_file]} {
-        error "flow_report: $log_file is missing"
-    }
-    set handle [open $log_file]
-    set text [read $handle]
-    close $handle
+    set text [read_text $log_file]
     set corners {}
     foreach {line corner} [regexp -all -inline -line {^read_liberty -corner (\S+) } $text] {
         lappend corners $corner
@@ -44,21 +45,12 @@ proc flow_report::corners {log_file} {
 # The router's report lists one "violation type:" entry for each violation, and its log ends on the
 # count of the last iteration. Both must be there and agree.
 proc flow_report::route_violations {report_file log_file} {
-    foreach file [list $report_file $log_file] {
-        if {![file exists $file]} {
-            error "flow_report: $file is missing"
-        }
-    }
-    set handle [open $report_file]
-    set report [read $handle]
-    close $handle
+    set report [read_text $report_file]
+    set log [read_text $log_file]
     set listed [regexp -all -line {^\s*violation type:} $report]
     if {$listed == 0 && [string trim $report] ne ""} {
         error "flow_report: $report_file lists no violation type but is not empty"
     }
-    set handle [open $log_file]
-    set log [read $handle]
-    close $handle
     set counts [regexp -all -inline -line {Number of violations = (\d+)\.} $log]
     if {[llength $counts] == 0} {
         error "flow_report: $log_file gives no count of violations"
@@ -72,12 +64,7 @@ proc flow_report::route_violations {report_file log_file} {
 
 # Early and late derates of the final constraints
 proc flow_report::derates {sdc_file} {
-    if {![file exists $sdc_file]} {
-        error "flow_report: $sdc_file is missing"
-    }
-    set handle [open $sdc_file]
-    set text [read $handle]
-    close $handle
+    set text [read_text $sdc_file]
     set derates {}
     foreach side {early late} {
         if {![regexp -line "^set_timing_derate -$side (\\S+)\\s*\$" $text -> factor]} {
