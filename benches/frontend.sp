@@ -49,9 +49,10 @@ vafter after_window 0 pwl(0 0 200n 0 200.1n 1 215n 1 215.1n 0 400n 0 400.1n 1 41
 bafter after_reset 0 v = v(after_window) * 0.25 * (1 + tanh((0.5*v(vdda) - v(reset_late1)) / 0.05)) * (1 + tanh((v(reset_late2) - 0.5*v(vdda)) / 0.05))
 
 * photons as the falling anode passes 1 V (inside the reset window at 250 ns and 500 ns)
+* The 0.3 ns lag of anode_late sets the photon's width, so that the 0.1 ns step resolves it.
 eanode anode_copy 0 anode 0 1
 ranode anode_copy anode_late 1k
-canode anode_late 0 0.1p
+canode anode_late 0 0.3p
 vinside inside_window 0 pwl(0 0 250n 0 250.1n 1 258n 1 258.1n 0 500n 0 500.1n 1 508n 1 508.1n 0)
 binside inside_reset 0 v = v(inside_window) * 0.25 * (1 + tanh((1.0 - v(anode)) / 0.02)) * (1 + tanh((v(anode_late) - 1.0) / 0.02))
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of auchold was read against the specification before any circuit was drawn. Each finding below was a concrete case worked through the plan, and the plan was changed as given. A second reading of the plan, also without simulation, added the cases S1 to S3. The cases R11 to R20 come from reading the netlists and waveforms of the first channel on transistors at d790b43 and from further runs of that commit, and R21 to R24 from the first drawing of the core and its extraction (71fa0db to 2d01e77). Figures said to be extracted come from the CI run at ee8690e on 2026-12-24, in which comparator and anode_switches are simulated from their extraction and the other blocks from their schematics. No limit of the specification was eased by any fix.
+The plan of auchold was read against the specification before any circuit was drawn. Each finding below was a concrete case worked through the plan, and the plan was changed as given. A second reading of the plan, also without simulation, added the cases S1 to S3. The cases R11 to R20 come from reading the netlists and waveforms of the first channel on transistors at d790b43 and from further runs of that commit, R21 to R24 from the first drawing of the core and its extraction (71fa0db to 2d01e77), and R25 to R28 from the routed logic, the model bench and their CI run (01e6595 to 928c267). Figures said to be extracted come from the CI run at ee8690e on 2026-12-24, in which comparator and anode_switches are simulated from their extraction and the other blocks from their schematics. No limit of the specification was eased by any fix.
 
 .. list-table::
    :header-rows: 1
@@ -131,6 +131,26 @@ The plan of auchold was read against the specification before any circuit was dr
      - CI took 35 min 15 s once the core was extracted: the extracted comparator has 126 transistor instances in place of 15, and the mismatch rows run the frontend-level decks 180 times.
      - serious
      - ngspice's KLU solver (the same figures, 29% less time on a channel share) and a 0.5 ns largest step in the supply-noise deck between the ripple's edges. CI took 25 min 13 s.
+     - the CI wall time in the README
+   * - R25
+     - The stock flow's clock tree balanced the synchroniser flops against the clock gate with delay buffers on the ungated clock. Nine of its twelve clock buffers switched on every edge, and the armed current at tt rose from 229 to 261 uA.
+     - minor
+     - The tree is built without insertion delay or dummy loads, with six clkbuf_2 of which three run on the ungated clock. The armed current is 240 uA at tt.
+     - armed bench on the routed netlist (row armed_current); design note on closing the flow
+   * - R26
+     - The flow placed a buf_1 port buffer between the dfrtp_4 release flop and rel, which undid the drive that the release margin needs into ls_up's thick-oxide input.
+     - serious
+     - rel is kept free of a port buffer, and its output delay is budgeted from the clock pin of the first detection synchroniser, where the release margin is measured.
+     - release bench at every corner, under mismatch and at ss, 3.0 V, 85 C (rows release_margin, release_margin_mismatch, release_margin_hot), and logic_flow's setup slack
+   * - R27
+     - On the routed netlist the channel and release benches still timed det_in against clk_on, which became the root of the clock tree, ahead of two clock buffers and the port buffer of det_in. The channel bench then put all three edge photon pairs on one side of the real sampling instant.
+     - serious
+     - The flow names the first detection synchroniser's clock and data nets (det_sync_clock, det_sync_data), and both benches time det_in there.
+     - channel bench (row edge_photons_split) and release bench
+   * - R28
+     - The model bench, the flow, the last two planted faults and the routed netlist in the channel-level benches took CI from 28 to about 42 minutes at 928c267.
+     - minor
+     - The front end deck steps at up to 0.1 ns with a wider photon inside the reset window (the first try at that step left the photon one sample long at ff_hot), and the model latency row is judged at ss_cold alone. An earlier start of the channel's shares split no edge pair at ss_cold and was undone. Design note on CI time.
      - the CI wall time in the README
    * - S1
      - At T = 20 ns a photon 10 ns into rel_hv sets q and clears the arm flag, and rel_hv, still high, clears q again at once. The reset switch then turns on into the avalanche.
