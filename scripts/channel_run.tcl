@@ -101,8 +101,9 @@ proc channel_run::points {times values from to} {
     return $points
 }
 
-# Calibrate: time one photon to det_in and to the clock edge that samples it.
-proc channel_run::calibrate {root folder} {
+# Calibrate: time one photon to det_in and to the clock edge that samples it, and return these
+# times with any other printed values named in extra.
+proc channel_run::calibrate {root folder {extra {}}} {
     deck $folder "auchold channel calibration" $root [list \
         ".param code=1 calibrate=1 after_on=0 after_from=1n after_to=2n" \
         "vspread spread 0 0" \
@@ -110,7 +111,7 @@ proc channel_run::calibrate {root folder} {
         ".include [file join $root benches channel.sp]" \
         ".include [file join $root benches channel_calibrate.sp]"]
     puts "channel_run: calibrating in $folder"
-    return [printed [run $folder calibration sampling.dat] {photon_at anode_at det_at pin_at port_at}]
+    return [printed [run $folder calibration sampling.dat] [concat {photon_at anode_at det_at pin_at port_at} $extra]]
 }
 
 # Replay the flop's data and clock of the calibration into a row of flops, each with its data

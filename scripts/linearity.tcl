@@ -70,6 +70,7 @@ proc linearity::main {} {
     set summary [open [file join $folder summary.csv] w]
     puts $summary "# Written by scripts/linearity.tcl (make linearity)"
     puts $summary "corner,period_ns,slope_ns,intercept_ns,step_error_ns,fit_error_ns,holdoff_error_ns"
+    set program [model_run::compile $root [file join $folder model]]
     foreach corner $corners {
 
         # Take the corner's parameters from the model bench
@@ -84,7 +85,6 @@ proc linearity::main {} {
         close $handle
         set compared [dict get [channel_run::printed $text holdoff_error_ns] holdoff_error_ns]
         set parameters [parameters [file join $out spec model $corner model.params]]
-        set program [model_run::compile $root [file join $folder model]]
 
         # Run the model at every code
         foreach period $periods {

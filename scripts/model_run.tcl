@@ -84,15 +84,9 @@ proc model_run::ns {seconds} {
 # Time the synchroniser and the release flop in the channel, and find the sampling instant.
 proc model_run::logic {root} {
     set calibration [file join $::env(SIGNOFF_DIR) calibration]
-    set timing [channel_run::calibrate $root $calibration]
-    set handle [open [file join $calibration run.log]]
-    set text [read $handle]
-    close $handle
-    set release [channel_run::printed $text {rel_at rel_port_at}]
+    set timing [channel_run::calibrate $root $calibration {rel_at rel_port_at}]
     set shift [channel_run::sample [file join $::env(SIGNOFF_DIR) sampling] $calibration $timing]
     dict with timing {}
-    set rel_at [dict get $release rel_at]
-    set rel_port_at [dict get $release rel_port_at]
     if {$rel_port_at <= $port_at || $rel_at <= $rel_port_at} {
         error "model_run: the calibration's release is not after its sampling edge"
     }
