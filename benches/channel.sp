@@ -1,12 +1,15 @@
 * auchold channel at one code, T = 4 ns
 
 * The including deck gives the models, the cells, auchold and the sensor. It sets .param code,
-* calibrate (0 or 1) and the window of the photon after a reset (after_on, after_from, after_to),
-* and drives the nodes spread and edge_photons with the photons of its share of the slots.
+* calibrate (0 or 1), the window of the photon after a reset (after_on, after_from, after_to) and
+* woken: 0 for the wake-up run, which releases pd at 5 ns, and 1 for a run that starts from the
+* woken channel's state as its operating point (channel_run.tcl seeds it with .nodeset) and keeps
+* pd low. It drives the nodes spread and edge_photons with the photons of its share of the slots,
+* and .param start gives the first slot: 200 ns after pd in the wake-up run's time, 4 ns in a
+* woken run's, whose time 0 is the wake-up run's 196 ns.
 
 * schedule
 .param period=4n
-.param start=200n
 .param slot={(code+6)*period}
 
 * code bits
@@ -20,7 +23,7 @@ vvddd vddd 0 {vddd}
 * clock, power-down and code through their source impedances
 vclock clock_source 0 pulse(0 {vddd} 1n 0.2n 0.2n {period/2-0.2n} {period})
 rclock clock_source clk 50
-vpd pd_source 0 pwl(0 {vddd} 5n {vddd} 5.5n 0)
+vpd pd_source 0 pwl(0 {(1-woken)*vddd} 5n {(1-woken)*vddd} 5.5n 0)
 rpd pd_source pd 1k
 vcode0 code0_source 0 {bit0*vddd}
 vcode1 code1_source 0 {bit1*vddd}

@@ -3,7 +3,7 @@
 .control
 set num_threads=1
 save v(photon) v(anode) v(xdut.xfe.vth) v(xdut.det_in) v(clk) v(xdut.xlogic.det_sync_data) v(xdut.xlogic.det_sync_clock) v(xdut.rel) v(vddd)
-tran 0.1n 240n
+tran 0.1n $&stop
 
 * time the photon, its anode crossing and det_in
 let half = 0.5 * v(vddd)[0]

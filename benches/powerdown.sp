@@ -3,6 +3,11 @@ auchold in power-down with the clock running
 .include ../spice/auchold.spice
 .include sensor.sp
 
+* Every device evaluated at every step: device bypass, which the configuration turns on for speed,
+* reuses a device's last currents while its voltages hardly move, and moved the nA averages here
+* by up to 10% at ff_hot.
+.option bypass=0
+
 * supplies
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
@@ -37,10 +42,11 @@ let analog_ua = -analog * 1e6
 let logic_ua = -logic * 1e6
 print pd_current_ua analog_ua logic_ua
 
-* every node voltage at the end, for the floating-node count
+* every node voltage at the end, for the floating-node count, with the first run's 0.1 ns step
+* given outright: left out, ngspice takes a fiftieth of the saved span, 10 ps
 reset
 save all
-tran 0.1n 400n 399.5n
+tran 0.1n 400n 399.5n 0.1n
 set filetype=ascii
 write powerdown.raw
 .endc

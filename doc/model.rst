@@ -129,6 +129,8 @@ The model bench (scripts/model_run.tcl, bench model) makes the parameters and co
 - The channel's calibration run of the channel bench, one photon at code 1, with the replay of det_in and the synchroniser's clock into kit flops. It gives the sampling instant, t_sample and t_clk_rel, with the logic in its place and its real loads.
 - The channel at codes 30 and 63, one photon each, placed half a period (2 ns) from the measured sampling instant.
 
+The calibration and the two channel runs start, as in the channel bench, from the channel's state at the end of a wake-up run at their code (196 ns after time 0, pd released at 5 ns): its operating point with pd low, seeded with that run's node voltages and checked against them. The model wakes from pd itself, and its photon time is the transistor runs' plus 196 ns.
+
 The model then runs at the same codes with the same photon time and clock phase, and the bench prints holdoff_error_ns, the larger difference between the model's and the transistors' hold-offs (row model_holdoff), and the model's latency latency_ns with its t_det_ns and t_rel_ns (row model_latency). All three simulations step at up to 0.1 ns, as the channel deck does.
 
 Signals for benches

@@ -103,8 +103,15 @@ proc channel::judge {table {report stdout}} {
             lappend faults "quench and reset gates on together"
         }
 
-        # Re-arm before the next photon
+        # Re-arm before the next photon, judged 10 ps before it crosses 0.5 or at the table's last
+        # point before it begins to rise, if that is earlier: a smooth behavioural photon can take
+        # a whole time step to rise, and its own avalanche then starts inside that step
         set check [expr {$end - 10e-12}]
+        set k [expr {[waveform::index_after $time $end] - 1}]
+        while {$k > 0 && [lindex $time $k] > $start && [lindex $photon $k] >= 0.01} {
+            incr k -1
+        }
+        set check [expr {min($check, [lindex $time $k])}]
         if {[waveform::value_at $time $anode $check] > 0.05 || [waveform::value_at $time $arm $check] < $supply / 2} {
             lappend faults "not re-armed below 50 mV"
         }

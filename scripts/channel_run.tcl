@@ -14,7 +14,15 @@ namespace eval channel_run {
         {63 0 3} {63 3 3} {63 6 1} {63 7 2}
     }
     variable period 4e-9
-    variable start 200e-9
+    # A wake-up run at each code releases pd at 5 ns and stops at 196 ns, a whole number of periods,
+    # with the channel armed. Every other run starts from its state: the operating point with pd
+    # low, seeded with the wake-up run's node voltages, at the wake-up run's 196 ns, so the clock
+    # keeps its phase and the first slot starts 4 ns in, 200 ns after the wake-up run's time 0.
+    variable wake 196e-9
+    variable start 4e-9
+    # Nodes seeded: the channel's, its output load's and its ports'. The bench's sources and
+    # behavioural nodes stay out: KLU cannot seed a node with no diagonal entry.
+    variable seeded {xdut.* xload.* anode det det_out clk}
     # The edge photons land this far before and after the sampling instant. The replay finds the
     # instant to 1.5 ps, but the channel deck, with its 0.1 ns step, decides up to 40 ps earlier at
     # ss_cold, so the pair straddles the instant by more than that.
@@ -24,7 +32,7 @@ namespace eval channel_run {
     variable setup_guess 0.2e-9
     variable shift_span 0.3e-9
     variable shift_steps {20 20}
-    variable faults {{\merror\M} {aborted} {timestep too small} {no such vector} {no such variable}}
+    variable faults {{\merror\M} {aborted} {timestep too small} {no such vector} {no such variable} {cannot create a new element}}
 }
 
 # Write a deck that includes the models, cells, channel and sensor, then the given lines.
@@ -101,14 +109,123 @@ proc channel_run::points {times values from to} {
     return $points
 }
 
-# Calibrate: time one photon to det_in and to the clock edge that samples it, and return these
-# times with any other printed values named in extra.
-proc channel_run::calibrate {root folder {extra {}}} {
-    deck $folder "auchold channel calibration" $root [list \
-        ".param code=1 calibrate=1 after_on=0 after_from=1n after_to=2n" \
+# Wake the channel at each code from power-down in parallel processes, and return a dict from
+# code to the seed file of its woken runs, each checked by check_seed.
+proc channel_run::wake {root folder codes} {
+    variable wake
+    set runs {}
+    foreach code $codes {
+        set run [file join $folder wake_$code]
+        deck $run "auchold channel wake-up at code $code" $root [list \
+            ".param code=$code calibrate=0 after_on=0 after_from=1n after_to=2n woken=0 start=200n" \
+            ".csparam wake_end=[format %.6e $wake]" \
+            ".csparam wake_from=[format %.6e [expr {$wake - 0.2e-9}]]" \
+            "vspread spread 0 0" \
+            "vedge edge_photons 0 0" \
+            ".include [file join $root benches channel.sp]" \
+            ".include [file join $root benches channel_wake.sp]"]
+        puts "channel_run: waking the channel at code $code in $run"
+        lappend runs $code $run [start $run]
+    }
+    set failures {}
+    foreach {code run pipe} $runs {
+        if {[catch {close $pipe} message]} {
+            lappend failures "code $code: ngspice failed in the wake-up run: $message"
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "\n"]
+    }
+    set seeds [dict create]
+    foreach {code run pipe} $runs {
+        check $run "wake-up at code $code" wake.raw
+        dict set seeds $code [check_seed $root $run $code [waveform::last_point [file join $run wake.raw]]]
+    }
+    return $seeds
+}
+
+# Write the .nodeset lines of a wake-up run's end into its folder, then solve the operating point
+# of a woken run from them and fail if a node of the channel is on the other side of half of
+# either supply from where the wake-up left it: a flop, latch or flag that changed state. Nodes
+# inside the kit's cells (named with #) are not judged: a node between two off transistors
+# settles by leakage in the operating point and drives no gate. Returns the seed file.
+proc channel_run::check_seed {root folder code woken} {
+    variable seeded
+    variable wake
+    set seed [file join $folder seed.sp]
+    set handle [open $seed w]
+    puts $handle "* Seeds of the channel's woken runs at code $code: node voltages of the wake-up run at\n* [format %.0f [expr {$wake * 1e9}]] ns, written by scripts/channel_run.tcl"
+    set count 0
+    dict for {node value} $woken {
+        foreach pattern $seeded {
+            if {[string match $pattern $node]} {
+                puts $handle ".nodeset v($node)=$value"
+                incr count
+                break
+            }
+        }
+    }
+    close $handle
+    if {$count == 0} {
+        error "channel_run: the wake-up run at code $code gave no node to seed"
+    }
+    if {![dict exists $woken xdut.xfe.arm] || [dict get $woken xdut.xfe.arm] < 0.5 * $::env(SIGNOFF_VDD)} {
+        error "channel_run: the channel at code $code is not armed at the end of its wake-up run"
+    }
+
+    set check [file join $folder seed_check]
+    deck $check "auchold channel operating point seeded at code $code" $root [list \
+        ".param code=$code calibrate=0 after_on=0 after_from=1n after_to=2n woken=1 start=4n" \
         "vspread spread 0 0" \
         "vedge edge_photons 0 0" \
         ".include [file join $root benches channel.sp]" \
+        ".include $seed" \
+        ".include [file join $root benches channel_seed.sp]"]
+    run $check "seed check at code $code" seed.raw
+    set solved [waveform::last_point [file join $check seed.raw]]
+    set levels [list [expr {0.5 * $::env(SIGNOFF_VDDD)}] [expr {0.5 * $::env(SIGNOFF_VDD)}]]
+    set changed {}
+    set largest 0.0
+    set worst ""
+    dict for {node value} $woken {
+        if {[string first # $node] >= 0 || ![dict exists $solved $node]} {
+            continue
+        }
+        if {[lsearch -exact [lmap pattern $seeded {string match $pattern $node}] 1] < 0} {
+            continue
+        }
+        set now [dict get $solved $node]
+        foreach level $levels {
+            if {($value - $level) * ($now - $level) < 0} {
+                lappend changed [format "%s %.3f V to %.3f V" $node $value $now]
+                break
+            }
+        }
+        if {abs($now - $value) > $largest} {
+            set largest [expr {abs($now - $value)}]
+            set worst $node
+        }
+    }
+    if {[llength $changed]} {
+        error "channel_run: the seeded operating point at code $code changed state: [join $changed {, }]"
+    }
+    puts [format "channel_run: code %d seeded with %d nodes; largest move of a named node %.3f V (%s)" \
+        $code $count $largest $worst]
+    return $seed
+}
+
+# Calibrate: time one photon to det_in and to the clock edge that samples it, and return these
+# times with any other printed values named in extra. The photon comes 3 ns after the first
+# slot's start, on the channel woken at code 1.
+proc channel_run::calibrate {root folder seed {extra {}}} {
+    variable start
+    deck $folder "auchold channel calibration" $root [list \
+        ".param code=1 calibrate=1 after_on=0 after_from=1n after_to=2n woken=1 start=[format %.6e $start]" \
+        ".csparam stop=[format %.6e [expr {$start + 40e-9}]]" \
+        "vspread spread 0 0" \
+        "vedge edge_photons 0 0" \
+        ".include [file join $root benches channel.sp]" \
+        ".include $seed" \
         ".include [file join $root benches channel_calibrate.sp]"]
     puts "channel_run: calibrating in $folder"
     return [printed [run $folder calibration sampling.dat] [concat {photon_at anode_at det_at pin_at port_at} $extra]]
@@ -207,8 +324,8 @@ proc channel_run::pulses {crossings} {
     return "pwl($points)"
 }
 
-# Write the deck of one share.
-proc channel_run::share {root folder code first count edge} {
+# Write the deck of one share, a woken run from the given seed file.
+proc channel_run::share {root folder code first count edge seed} {
     variable period
     variable start
     variable straddle
@@ -236,26 +353,32 @@ proc channel_run::share {root folder code first count edge} {
     set stop [expr {$start + $count * $slot}]
     deck $folder "auchold channel at code $code, slots $first to [expr {$first + $count - 1}]" $root [list \
         ".param code=$code calibrate=0 after_on=$after after_from=[format %.6e $after_from] after_to=[format %.6e $after_to]" \
+        ".param woken=1 start=[format %.6e $start]" \
         ".csparam stop=[format %.6e $stop]" \
         "vspread spread 0 [pulses $spread]" \
         "vedge edge_photons 0 [pulses $edges]" \
         ".include [file join $root benches channel.sp]" \
+        ".include $seed" \
         ".include [file join $root benches channel_photons.sp]"]
 }
 
 proc channel_run::main {} {
     variable shares
     variable period
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDDD} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD} {
         if {![info exists ::env($name)]} {
             error "channel_run: $name is not set"
         }
     }
     set root [pwd]
 
+    # Wake the channel once at each code
+    set codes [lsort -integer -unique [lmap entry $shares {lindex $entry 0}]]
+    set seeds [wake $root $::env(SIGNOFF_DIR) $codes]
+
     # Find the sampling instant as a photon time, and the detection delay t_det
     set calibration [file join $::env(SIGNOFF_DIR) calibration]
-    set timing [calibrate $root $calibration]
+    set timing [calibrate $root $calibration [dict get $seeds 1]]
     set shift [sample [file join $::env(SIGNOFF_DIR) sampling] $calibration $timing]
     set boundary [expr {[dict get $timing photon_at] + $shift}]
     set edge [expr {$boundary - $period * floor($boundary / $period)}]
@@ -268,7 +391,7 @@ proc channel_run::main {} {
     foreach entry $shares {
         lassign $entry code first count
         set folder [file join $::env(SIGNOFF_DIR) code_${code}_$first]
-        share $root $folder $code $first $count $edge
+        share $root $folder $code $first $count $edge [dict get $seeds $code]
         puts "channel_run: starting code $code, slots $first to [expr {$first + $count - 1}], in $folder"
         lappend runs "code $code slots from $first" $folder [start $folder]
     }

@@ -5,7 +5,6 @@ source [file join [file dirname [info script]] channel_run.tcl]
 namespace eval model_run {
     variable codes {30 63}
     variable period 4e-9
-    variable start 200e-9
 
     # Sensor of the benches: avalanche through 250 ohm toward the 2.0 V excess bias
     variable series_ohm 250.0
@@ -82,9 +81,9 @@ proc model_run::ns {seconds} {
 }
 
 # Time the synchroniser and the release flop in the channel, and find the sampling instant.
-proc model_run::logic {root} {
+proc model_run::logic {root seed} {
     set calibration [file join $::env(SIGNOFF_DIR) calibration]
-    set timing [channel_run::calibrate $root $calibration {rel_at rel_port_at}]
+    set timing [channel_run::calibrate $root $calibration $seed {rel_at rel_port_at}]
     set shift [channel_run::sample [file join $::env(SIGNOFF_DIR) sampling] $calibration $timing]
     dict with timing {}
     if {$rel_port_at <= $port_at || $rel_at <= $rel_port_at} {
@@ -142,23 +141,25 @@ proc model_run::model {program folder parameters code photon clock_phase {period
     return [channel_run::printed $text {rise_ns fall_ns holdoff_ns}]
 }
 
-# Write the transistor channel's deck for one code with one photon.
-proc model_run::channel {root folder code photon} {
+# Write the transistor channel's deck for one code with one photon, a woken run from the seed file.
+proc model_run::channel {root folder code photon seed} {
     variable period
     set stop [expr {$photon + ($code + 6) * $period}]
     channel_run::deck $folder "auchold channel at code $code, one photon for the model" $root [list \
         ".param code=$code calibrate=0 after_on=0 after_from=1n after_to=2n" \
+        ".param woken=1 start=[format %.6e $channel_run::start]" \
         ".csparam stop=[format %.6e $stop]" \
         "vspread spread 0 [channel_run::pulses [list $photon]]" \
         "vedge edge_photons 0 0" \
         ".include [file join $root benches channel.sp]" \
+        ".include $seed" \
         ".include [file join $root benches channel_photons.sp]"]
 }
 
 proc model_run::main {} {
     variable codes
     variable period
-    variable start
+    set start $channel_run::start
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_CORNER} {
         if {![info exists ::env($name)]} {
             error "model_run: $name is not set"
@@ -173,7 +174,8 @@ proc model_run::main {} {
     # Time the front end in the background while the channel is calibrated
     set frontend [file join $work frontend]
     set pipe [start_frontend $root $frontend]
-    set sampling [logic $root]
+    set seeds [channel_run::wake $root $work [concat 1 $codes]]
+    set sampling [logic $root [dict get $seeds 1]]
     set parameters [frontend $frontend $pipe]
     foreach name {t_sample t_clk_rel} {
         dict set parameters $name [dict get $sampling $name]
@@ -196,16 +198,17 @@ proc model_run::main {} {
     set runs {}
     foreach code $codes {
         set folder [file join $work channel_$code]
-        channel $root $folder $code $photon
+        channel $root $folder $code $photon [dict get $seeds $code]
         puts "model_run: starting the channel at code $code in $folder"
         lappend runs $code $folder [channel_run::start $folder]
     }
 
-    # Run the model meanwhile
+    # Run the model meanwhile, in the wake-up run's time: the model wakes from pd itself
     set model_holdoffs [dict create]
     set latencies {}
     foreach code $codes {
-        set printed [model $program [file join $work model] $parameters $code $photon $clock_phase]
+        set printed [model $program [file join $work model] $parameters $code \
+            [expr {$photon + $channel_run::wake}] $clock_phase]
         dict set model_holdoffs $code [expr {[dict get $printed holdoff_ns] * 1e-9}]
 
         # Latency: the hold-off less N T and the wait from the decision to the counting edge

@@ -1,5 +1,7 @@
 # Power-down node levels
 
+source [file join [file dirname [info script]] waveform.tcl]
+
 namespace eval powerdown {
     # Nets of the 1.8 V domain: the logic, the ports it drives and the low sides of the shifters.
     variable logic_nets {
@@ -12,55 +14,6 @@ namespace eval powerdown {
     # Nodes inside the kit's standard cells are left out. A node between two off
     # transistors of a static CMOS stack settles by leakage and drives no gate.
     variable skipped {xdut.xlogic.*.*}
-}
-
-# Read the last point of an ASCII raw file as a dict of voltages.
-proc powerdown::read_raw {path} {
-    if {![file exists $path]} {
-        error "powerdown: $path does not exist"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] "\n"]
-    close $handle
-    set names {}
-    set section ""
-    set values {}
-    foreach line $lines {
-        if {[regexp {^No\. Variables:\s*(\d+)} $line -> count]} {
-            continue
-        }
-        if {$line eq "Variables:" || $line eq "Values:"} {
-            set section $line
-            continue
-        }
-        if {$section eq "Variables:" && [llength $line] >= 3} {
-            lappend names [lindex $line 1] [lindex $line 2]
-        } elseif {$section eq "Values:" && [string trim $line] ne ""} {
-            if {[llength $line] == 2} {
-                set values [list [lindex $line 1]]
-            } elseif {[llength $line] == 1} {
-                lappend values [lindex $line 0]
-            } else {
-                error "powerdown: $path has a value line that cannot be read: $line"
-            }
-        }
-    }
-    if {![info exists count] || [llength $names] != 2 * $count || [llength $values] != $count} {
-        error "powerdown: $path is incomplete ([llength $values] values for [expr {[llength $names] / 2}] vectors)"
-    }
-    set voltages [dict create]
-    foreach {name kind} $names value $values {
-        if {![string is double -strict $value]} {
-            error "powerdown: $path gives $name a value that is no number: $value"
-        }
-        if {$kind eq "voltage" && [regexp {^v\((.*)\)$} $name -> node]} {
-            dict set voltages [string tolower $node] $value
-        }
-    }
-    if {[dict size $voltages] == 0} {
-        error "powerdown: $path holds no node voltage"
-    }
-    return $voltages
 }
 
 # Tell which supply a net of the channel belongs to.
@@ -103,7 +56,7 @@ proc powerdown::main {argv} {
         error "powerdown: give a raw file or set SIGNOFF_DIR"
     }
     puts "powerdown: reading $path"
-    set voltages [read_raw $path]
+    set voltages [waveform::last_point $path]
     foreach supply {vdda vddd} {
         if {![dict exists $voltages $supply]} {
             error "powerdown: $path has no $supply"

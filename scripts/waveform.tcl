@@ -1,7 +1,7 @@
 # Waveform tables
 
 namespace eval waveform {
-    namespace export read crossings next_crossing value_at extreme index_after
+    namespace export read last_point crossings next_crossing value_at extreme index_after
 }
 
 # Read an ngspice wrdata table written with wr_singlescale and wr_vecnames.
@@ -140,4 +140,54 @@ proc waveform::extreme {kind times values from to} {
         set best [expr "$kind\($best, $value\)"]
     }
     return $best
+}
+
+# Read the last point of an ASCII raw file (ngspice write, filetype ascii) as a dict of node
+# voltages, with the nodes in lower case.
+proc waveform::last_point {path} {
+    if {![file exists $path]} {
+        error "waveform: $path does not exist"
+    }
+    set handle [open $path]
+    set lines [split [::read $handle] "\n"]
+    close $handle
+    set names {}
+    set section ""
+    set values {}
+    foreach line $lines {
+        if {[regexp {^No\. Variables:\s*(\d+)} $line -> count]} {
+            continue
+        }
+        if {$line eq "Variables:" || $line eq "Values:"} {
+            set section $line
+            continue
+        }
+        if {$section eq "Variables:" && [llength $line] >= 3} {
+            lappend names [lindex $line 1] [lindex $line 2]
+        } elseif {$section eq "Values:" && [string trim $line] ne ""} {
+            if {[llength $line] == 2} {
+                set values [list [lindex $line 1]]
+            } elseif {[llength $line] == 1} {
+                lappend values [lindex $line 0]
+            } else {
+                error "waveform: $path has a value line that cannot be read: $line"
+            }
+        }
+    }
+    if {![info exists count] || [llength $names] != 2 * $count || [llength $values] != $count} {
+        error "waveform: $path is incomplete ([llength $values] values for [expr {[llength $names] / 2}] vectors)"
+    }
+    set voltages [dict create]
+    foreach {name kind} $names value $values {
+        if {![string is double -strict $value]} {
+            error "waveform: $path gives $name a value that is no number: $value"
+        }
+        if {$kind eq "voltage" && [regexp {^v\((.*)\)$} $name -> node]} {
+            dict set voltages [string tolower $node] $value
+        }
+    }
+    if {[dict size $voltages] == 0} {
+        error "waveform: $path holds no node voltage"
+    }
+    return $voltages
 }

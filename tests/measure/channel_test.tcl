@@ -11,9 +11,10 @@ set cases [file join $here .. cases]
 # The anode rises to vdda in 2 ns from 0.1 ns after the photon and falls to ground in 1 ns, so with vth at 0.8 V
 # the hold-off is release - photon + 0.1727 ns. rel rises 1.5 ns before the release, so with clock edges at
 # 1.0 ns + k 4 ns, t_rel is 0.7576 ns plus the time from the last clock edge to rel.
-# The photons listed under edge are marked as edge photons.
+# The photons listed under edge are marked as edge photons; under early, the anode starts to rise
+# with the photon, before the photon crosses 0.5.
 proc channel_table {photons args} {
-    array set fault {det {} overlap {} short {} unarmed {} edge {}}
+    array set fault {det {} overlap {} short {} unarmed {} edge {} early {}}
     array set fault $args
     set rel {0 0}
     set anode {0 0}
@@ -25,7 +26,8 @@ proc channel_table {photons args} {
     foreach pair $photons {
         lassign $pair photon release
         set top [expr {$photon in $fault(short) ? 3.1 : 3.3}]
-        lappend anode [expr {$photon + 0.1e-9}] 0 [expr {$photon + 2.1e-9}] $top $release $top [expr {$release + 1e-9}] 0
+        set onset [expr {$photon in $fault(early) ? $photon : $photon + 0.1e-9}]
+        lappend anode $onset 0 [expr {$onset + 2e-9}] $top $release $top [expr {$release + 1e-9}] 0
         lappend quench [expr {$photon + 0.5e-9}] 3.3 [expr {$photon + 0.6e-9}] 0 $release 0 [expr {$release + 0.1e-9}] 3.3
         set on [expr {$photon in $fault(overlap) ? $release - 0.1e-9 : $release + 0.2e-9}]
         lappend reset $on 0 [expr {$on + 0.1e-9}] 3.3 [expr {$release + 2.5e-9}] 3.3 [expr {$release + 2.6e-9}] 0
@@ -91,6 +93,9 @@ test analyse-overlap "both gates on together fails the cycle" -body {
 test analyse-short "an anode short of vdda - 0.1 V fails the cycle" -body {
     figure [channel::analyse [channel_table $good short 60.7e-9 edge {20e-9 60.7e-9}] $quiet] failed_cycles
 } -result 1.0000
+test analyse-early-avalanche "an avalanche that starts while the next photon rises does not fail the cycle before it" -body {
+    figure [channel::analyse [channel_table $good early 60.7e-9 edge {20e-9 60.7e-9}] $quiet] failed_cycles
+} -result 0.0000
 test analyse-unarmed "a channel that does not re-arm fails the cycle" -body {
     figure [channel::analyse [channel_table $good unarmed 20e-9 edge {20e-9 60.7e-9}] $quiet] failed_cycles
 } -result 1.0000

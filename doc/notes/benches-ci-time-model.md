@@ -9,3 +9,17 @@ Fix: anode_late now lags by 0.3 ns, which widens that photon without moving its 
 A second attempt started the channel's shares and the model bench 150 ns after pd falls instead of 200 ns, since the slowest wake-up at T = 4 ns in that CI run was 103 ns (ss_cold). The channel bench at ss_cold then missed the row edge_photons_split: both photons of every pair, at 152.709 and 152.829 ns, were counted on the same side, although the calibration had placed the sampling instant between them. The cause was not found in the time given, so the start stays at 200 ns, where the pairs split at every corner.
 
 The row model_latency is judged at ss_cold alone, where its limit's budgets apply, so its planted fault reruns the model bench at one corner and the faults group ends sooner.
+
+## Third attempt: the power-down deck's step, device bypass and woken runs
+
+The CI run at e21e3a7 took 43 min 26 s; its spec group kept the eight cores busy for about 36 min. The run folders of that CI run, rerun one at a time with one ngspice thread, showed where the time went.
+
+The power-down deck took 472 s at tt, three times the armed deck's 500 ns. Its second transient, which saves every node for the floating-node count, was `tran 0.1n 400n 399.5n`. Given no largest step, ngspice takes a fiftieth of the span from the start of saving to the end, 10 ps, and stepped the whole 400 ns at 10 ps. The step is now given as 0.1 ns, that of its first transient, and the deck took 121 s at ff_hot with the same figures (0.02637 uA, no floating node).
+
+Device bypass (`.option bypass=1`, set for every bench in the configuration) lets a device whose terminal voltages have not moved beyond the solver's tolerances keep its last evaluation. Two thirds of ngspice's time in these decks was spent loading the devices. The release deck at tt took 66 s in place of 93 s with its figures unchanged to 0.1 ps. Over one corner each, the delays of the channel, front end and release benches moved by at most 2 ps, the wake-up time by 12 ps in 143 ns, the anode's undershoot by 0.6 mV and the armed current by 0.1%. The power-down current moved from 0.0264 to 0.0274 uA at ff_hot: a nA average of a supply that the clock kicks every 2 ns is a small difference of large charges. The power-down deck therefore turns bypass off again.
+
+The channel bench ran the 200 ns wake-up from pd in its calibration and again in each of its 11 shares, 2.4 us of its 6.6 us at each corner. Now a wake-up run at each of codes 1, 30 and 63 stops at 196 ns, a whole number of clock periods, with the channel armed, and writes every node voltage. The calibration and each share start from that state: the operating point with pd low, seeded with those voltages by `.nodeset`, at the wake-up run's 196 ns, so the clock keeps its phase and the first slot starts 4 ns in. Before the calibration a seeded operating point is solved and compared with the wake-up run's end; the bench fails if a node of the channel sits on the other side of half of either supply, that is, if a flop, a latch or a flag changed state. The nodes that do move are inside the kit's cells (stack nodes between two off transistors, which the operating point settles by leakage) and three nodes of the switch driver and the quench latch, by at most 0.26 V at tt, which stay on their side. The model bench's channel runs start the same way.
+
+With bypass and woken runs, the channel bench took 1192 s of processor time at tt (1711 s with bypass alone), 1264 s at ss_cold and 1128 s at ff_hot. Its figures moved by at most 7 ps in the hold-offs and 3 ps in the latency; the edge pairs split at all three corners, the case that the second attempt broke. The model bench at ss_cold gave a latency of 10.295 ns (10.298 ns before) and a hold-off error of 0.062 ns (0.057 ns).
+
+At ss_cold one share then failed a cycle: the photon right after the reset was judged to find the anode still at 135 mV. That photon is a smooth behavioural pulse with no breakpoint, and the deck stepped over its rise in 0.07 ns; its own avalanche had started inside that step, and the judge, which looked at the anode 10 ps before the photon crossed 0.5, read the start of that avalanche by interpolation. The anode had been at -24 mV at the last point before the photon began to rise. The judge now reads the re-arm at the table's last point before the next photon begins to rise when that comes earlier, and a case in the measurement tests covers it. Runs: signoff sim of the channel, model, front end, release, wake-up, armed and power-down benches, one corner each, working tree after 45dce88, 2026-12-24.
