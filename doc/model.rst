@@ -127,7 +127,7 @@ The model bench (scripts/model_run.tcl, bench model) makes the parameters and co
 
 - The front end alone (benches/model_frontend.sp), with the sensor, one photon and a release of one period from a 1 kohm source. It gives vth, c_anode (from the anode's rise to vth through 250 ohm toward 2.0 V), the delays t_cmp to t_rearm, r_quench and r_reset (from the anode's swings, as effective resistances on c_anode), r_keeper (from a copy of the switches with the anode held at 0.1 V) and t_ready.
 - The channel's calibration run of the channel bench, one photon at code 1, with the replay of det_in and the synchroniser's clock into kit flops. It gives the sampling instant, t_sample and t_clk_rel, with the logic in its place and its real loads.
-- The channel at codes 30 and 63, one photon each, placed half a period (2 ns) from the measured sampling instant.
+- The channel at codes 30 and 63, one photon each, placed half a period (2 ns) from the sampling instant as the calibration first places it (det_in the flop's guessed setup time of 0.2 ns ahead of its clock edge), so that these runs start while the replay measures the instant. The bench prints the photon's distance from the measured instant and fails if it is under 1 ns; at ss_cold it was 1.97 ns (signoff sim of the model bench, working tree after 9aa9a2d).
 
 The calibration and the two channel runs start, as in the channel bench, from the channel's state at the end of a wake-up run at their code (196 ns after time 0, pd released at 5 ns): its operating point with pd low, seeded with that run's node voltages and checked against them. The model wakes from pd itself, and its photon time is the transistor runs' plus 196 ns.
 

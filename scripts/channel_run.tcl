@@ -32,6 +32,11 @@ namespace eval channel_run {
     variable setup_guess 0.2e-9
     variable shift_span 0.3e-9
     variable shift_steps {20 20}
+    # ngspice processes of the shares at once. Each corner runs as one signoff job beside seven
+    # others. With every share at once (11 at each of three corners, about 0.7 GB each) the CI run
+    # at 9aa9a2d had some 38 ngspice processes on the 8 cores and near the 23 GB of memory; three
+    # lanes, longest share first, hold a corner's shares to about 2 GB.
+    variable lanes 3
     variable faults {{\merror\M} {aborted} {timestep too small} {no such vector} {no such variable} {cannot create a new element}}
 }
 
@@ -72,6 +77,45 @@ proc channel_run::check {folder name output} {
         error "channel_run: $name wrote no $output"
     }
     return $text
+}
+
+# Run the channel.sp decks of the given folders, named by the names, with at most lanes ngspice
+# processes at once and in the order given, and return the failures of the processes that ended
+# in error.
+proc channel_run::run_lanes {runs lanes} {
+    variable pool
+    set pool [dict create waiting $runs running 0 failures {}]
+    set started 0
+    while {1} {
+        while {[dict get $pool running] < $lanes && [llength [dict get $pool waiting]]} {
+            set waiting [dict get $pool waiting]
+            lassign $waiting name folder
+            dict set pool waiting [lrange $waiting 2 end]
+            set pipe [start $folder]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list channel_run::lane_ended $pipe $name]
+            dict incr pool running
+        }
+        if {[dict get $pool running] == 0} {
+            break
+        }
+        vwait channel_run::pool
+    }
+    return [dict get $pool failures]
+}
+
+# A pipe of run_lanes became readable: at its end, close it and free its lane.
+proc channel_run::lane_ended {pipe name} {
+    variable pool
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        dict lappend pool failures "$name: ngspice failed: $message"
+    }
+    dict incr pool running -1
 }
 
 # Run one deck to the end and return its log.
@@ -365,6 +409,7 @@ proc channel_run::share {root folder code first count edge seed} {
 proc channel_run::main {} {
     variable shares
     variable period
+    variable lanes
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD} {
         if {![info exists ::env($name)]} {
             error "channel_run: $name is not set"
@@ -386,25 +431,21 @@ proc channel_run::main {} {
     puts [format "channel_run: det_in is sampled up to %.1f ps after the calibration photon's, edge photons at %.3f ns in the period" \
         [expr {$shift * 1e12}] [expr {$edge * 1e9}]]
 
-    # Start one ngspice process for each share
+    # Run the shares in lanes, the longest first, then judge their tables together in the order
+    # of the shares, which pairs the edge photons
     set runs {}
+    set lengths {}
     foreach entry $shares {
         lassign $entry code first count
         set folder [file join $::env(SIGNOFF_DIR) code_${code}_$first]
         share $root $folder $code $first $count $edge [dict get $seeds $code]
-        puts "channel_run: starting code $code, slots $first to [expr {$first + $count - 1}], in $folder"
-        lappend runs "code $code slots from $first" $folder [start $folder]
+        puts "channel_run: share of code $code, slots $first to [expr {$first + $count - 1}], in $folder"
+        lappend runs "code $code slots from $first" $folder
+        lappend lengths [list [expr {$count * ($code + 6)}] "code $code slots from $first" $folder]
     }
-
-    # Wait for all of them, then judge their tables together
-    set failures {}
-    foreach {name folder pipe} $runs {
-        if {[catch {close $pipe} message]} {
-            lappend failures "$name: ngspice failed: $message"
-        }
-    }
+    set failures [run_lanes [concat {*}[lmap entry [lsort -real -decreasing -index 0 $lengths] {lrange $entry 1 2}]] $lanes]
     set judged {}
-    foreach {name folder pipe} $runs {
+    foreach {name folder} $runs {
         if {[catch {check $folder $name channel.dat} message]} {
             lappend failures $message
             continue

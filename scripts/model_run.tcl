@@ -80,15 +80,20 @@ proc model_run::ns {seconds} {
     return [expr {$seconds * 1e9}]
 }
 
-# Time the synchroniser and the release flop in the channel, and find the sampling instant.
-proc model_run::logic {root seed} {
-    set calibration [file join $::env(SIGNOFF_DIR) calibration]
-    set timing [channel_run::calibrate $root $calibration $seed {rel_at rel_port_at}]
-    set shift [channel_run::sample [file join $::env(SIGNOFF_DIR) sampling] $calibration $timing]
+# Time a photon through the channel to the synchroniser and the release flop.
+proc model_run::calibration {root seed} {
+    set timing [channel_run::calibrate $root [file join $::env(SIGNOFF_DIR) calibration] $seed {rel_at rel_port_at}]
     dict with timing {}
     if {$rel_port_at <= $port_at || $rel_at <= $rel_port_at} {
         error "model_run: the calibration's release is not after its sampling edge"
     }
+    return $timing
+}
+
+# Find the sampling instant from the calibration, and time the synchroniser and the release flop.
+proc model_run::sampling {timing} {
+    set shift [channel_run::sample [file join $::env(SIGNOFF_DIR) sampling] [file join $::env(SIGNOFF_DIR) calibration] $timing]
+    dict with timing {}
     return [dict create boundary [expr {$photon_at + $shift}] port_at $port_at \
         t_sample [ns [expr {$det_at + $shift - $port_at}]] t_clk_rel [ns [expr {$rel_at - $rel_port_at}]]]
 }
@@ -175,24 +180,16 @@ proc model_run::main {} {
     set frontend [file join $work frontend]
     set pipe [start_frontend $root $frontend]
     set seeds [channel_run::wake $root $work [concat 1 $codes]]
-    set sampling [logic $root [dict get $seeds 1]]
-    set parameters [frontend $frontend $pipe]
-    foreach name {t_sample t_clk_rel} {
-        dict set parameters $name [dict get $sampling $name]
-    }
-    write_parameters [file join $work model.params] $parameters
-    dict for {name value} $parameters {
-        puts [format "model_run: %-10s %.4g" $name $value]
-    }
+    set timing [calibration $root [dict get $seeds 1]]
 
-    # Place the photon half a period from the sampling instant
-    set boundary [dict get $sampling boundary]
-    set offset [expr {$boundary + $period / 2 - $start}]
+    # Place the photon half a period from the sampling instant as the calibration first places
+    # it (det_in the flop's guessed setup time ahead of its clock edge), so that the channel runs
+    # start before the replay measures the instant; the photon must land at least 1 ns from the
+    # measured instant (design review R8), which is checked below
+    dict with timing {}
+    set estimate [expr {$photon_at + $pin_at - $det_at - $channel_run::setup_guess}]
+    set offset [expr {$estimate + $period / 2 - $start}]
     set photon [expr {$start + $period + $offset - $period * floor($offset / $period)}]
-    set port_at [dict get $sampling port_at]
-    set clock_phase [expr {$port_at - $period * floor($port_at / $period)}]
-    puts [format "model_run: photon at %.3f ns, %.3f ns from the sampling instant" [ns $photon] \
-        [ns [expr {$photon - $boundary - $period * round(($photon - $boundary) / $period)}]]]
 
     # Start the transistor channel at each code
     set runs {}
@@ -203,7 +200,26 @@ proc model_run::main {} {
         lappend runs $code $folder [channel_run::start $folder]
     }
 
-    # Run the model meanwhile, in the wake-up run's time: the model wakes from pd itself
+    # Measure the sampling instant meanwhile, and make the model's parameters
+    set sampling [sampling $timing]
+    set parameters [frontend $frontend $pipe]
+    foreach name {t_sample t_clk_rel} {
+        dict set parameters $name [dict get $sampling $name]
+    }
+    write_parameters [file join $work model.params] $parameters
+    dict for {name value} $parameters {
+        puts [format "model_run: %-10s %.4g" $name $value]
+    }
+    set boundary [dict get $sampling boundary]
+    set distance [expr {$photon - $boundary - $period * round(($photon - $boundary) / $period)}]
+    puts [format "model_run: photon at %.3f ns, %.3f ns from the sampling instant" [ns $photon] [ns $distance]]
+    if {abs($distance) < 1e-9} {
+        error [format "model_run: the photon lands %.3f ns from the measured sampling instant, under 1 ns" [ns $distance]]
+    }
+    set port_at [dict get $sampling port_at]
+    set clock_phase [expr {$port_at - $period * floor($port_at / $period)}]
+
+    # Run the model, in the wake-up run's time: the model wakes from pd itself
     set model_holdoffs [dict create]
     set latencies {}
     foreach code $codes {

@@ -23,3 +23,5 @@ The channel bench ran the 200 ns wake-up from pd in its calibration and again in
 With bypass and woken runs, the channel bench took 1192 s of processor time at tt (1711 s with bypass alone), 1264 s at ss_cold and 1128 s at ff_hot. Its figures moved by at most 7 ps in the hold-offs and 3 ps in the latency; the edge pairs split at all three corners, the case that the second attempt broke. The model bench at ss_cold gave a latency of 10.295 ns (10.298 ns before) and a hold-off error of 0.062 ns (0.057 ns).
 
 At ss_cold one share then failed a cycle: the photon right after the reset was judged to find the anode still at 135 mV. That photon is a smooth behavioural pulse with no breakpoint, and the deck stepped over its rise in 0.07 ns; its own avalanche had started inside that step, and the judge, which looked at the anode 10 ps before the photon crossed 0.5, read the start of that avalanche by interpolation. The anode had been at -24 mV at the last point before the photon began to rise. The judge now reads the re-arm at the table's last point before the next photon begins to rise when that comes earlier, and a case in the measurement tests covers it. Runs: signoff sim of the channel, model, front end, release, wake-up, armed and power-down benches, one corner each, working tree after 45dce88, 2026-12-24.
+
+The CI run at 9aa9a2d took 31 min 35 s: the spec group 25 min 18 s, the faults group 4 min 6 s. The faults group waited on the model bench at ss_cold, whose two replays of the sampling instant (26 s and 45 s) stood between the calibration and the channel runs. The model bench now places its photon from the calibration's first placement of the instant (det_in the flop's guessed 0.2 ns setup ahead of its clock edge), starts the channel runs at once and measures the instant meanwhile; it fails if the photon lands under 1 ns from the measured instant (design review R8), and at ss_cold it landed 1.97 ns from it, with the same latency, 10.295 ns, and a hold-off error of 0.063 ns. The bench took 123 s alone at ss_cold. In that CI run the three channel corners also ran all 33 of their shares at once beside five other benches, some 38 ngspice processes of about 0.7 GB each on 8 cores and 23 GB; each corner now runs its shares in three lanes, longest first. Alone at tt the channel bench then takes longer (706 s in two lanes, against 369 s) for the same processor time (1252 s against 1192 s); whether the lanes also shorten the whole CI run is measured by the next CI run only.
