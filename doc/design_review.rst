@@ -150,7 +150,7 @@ The plan of auchold was read against the specification before any circuit was dr
    * - R28
      - The model bench, the flow, the last two planted faults and the routed netlist in the channel-level benches took CI from 28 to about 42 minutes at 928c267.
      - minor
-     - The front end deck steps at up to 0.1 ns with a wider photon inside the reset window (the first try at that step left the photon one sample long at ff_hot), and the model latency row is judged at ss_cold alone. An earlier start of the channel's shares split no edge pair at ss_cold and was undone. Then: the power-down deck's saving transient had stepped at 10 ps for want of a given largest step; device bypass is on in every deck but the power-down deck; and the channel's calibration and shares, and the model bench's channel runs, start from a seeded operating point of the woken channel in place of a wake-up each; the model bench starts its channel runs before the replay of the sampling instant, and the channel runs its shares in three lanes. Design note on CI time.
+     - The front end deck steps at up to 0.1 ns with a wider photon inside the reset window (the first try at that step left the photon one sample long at ff_hot), and the model latency row is judged at ss_cold alone. An earlier start of the channel's shares split no edge pair at ss_cold and was undone. Then: the power-down deck's saving transient had stepped at 10 ps for want of a given largest step; device bypass is on in every deck but the power-down deck; and the channel's calibration and shares, and the model bench's channel runs, start from a seeded operating point of the woken channel in place of a wake-up each; the model bench starts its channel runs before the replay of the sampling instant, and the channel runs its shares in three lanes. CI took 25 min 43 s at 1967ed2. Design note on CI time.
      - the CI wall time in the README
    * - S1
      - At T = 20 ns a photon 10 ns into rel_hv sets q and clears the arm flag, and rel_hv, still high, clears q again at once. The reset switch then turns on into the avalanche.

@@ -60,7 +60,7 @@ Hold pd high while the supplies come up. pd stops the clock at the macro input, 
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` in a fresh clone with an empty HOME at commit e21e3a7 on 2026-12-24 (signoff 1.6c, `signoff run signoff/frontend_core.toml` and `signoff run signoff/auchold.toml` inside `make test`). Both verdicts were SIGNOFF PASS. The whole CI run took 43 min 26 s of wall time on 8 cores, over the 30 minute aim (see below). In every bench comparator and anode_switches are simulated from their extraction (capacitance only), the other analog blocks from their schematics with estimated wire loads, and the logic as the routed netlist of the OpenROAD flow in kit transistors. signoff's table calls such a row "met on the schematic", because part of its deck is not drawn yet, and the Netlist column says "extracted core". The typical column is tt, 3.3 V, 1.80 V, 27 C. The worst column is the worst over tt, ss_cold and ff_hot, and under mismatch over 30, 20 or 10 seeded samples at each of them. The datasheet's table of characteristics is generated from the same run.
+The figures below come from the CI run of `.ci/run` in a fresh clone with an empty HOME at commit 1967ed2 on 2026-12-24 (signoff 1.6c, `signoff run signoff/frontend_core.toml` and `signoff run signoff/auchold.toml` inside `make test`). Both verdicts were SIGNOFF PASS. The whole CI run took 25 min 43 s of wall time on 8 cores, under the 30 minute aim (see below). In every bench comparator and anode_switches are simulated from their extraction (capacitance only), the other analog blocks from their schematics with estimated wire loads, and the logic as the routed netlist of the OpenROAD flow in kit transistors. signoff's table calls such a row "met on the schematic", because part of its deck is not drawn yet, and the Netlist column says "extracted core". The typical column is tt, 3.3 V, 1.80 V, 27 C. The worst column is the worst over tt, ss_cold and ff_hot, and under mismatch over 30, 20 or 10 seeded samples at each of them. The datasheet's table of characteristics is generated from the same run.
 
 | Row | Limit | Typical | Worst | Netlist | Status |
 |---|---|---|---|---|---|
@@ -69,13 +69,13 @@ The figures below come from the CI run of `.ci/run` in a fresh clone with an emp
 | Channel quenches, holds off and resets at codes 1, 30 and 63 | 0 cycles | 0 | 0 | extracted core | met |
 | Hold-off within N T + L and (N + 1) T + L, T = 4 ns | 1 ns | 0 | 0 | extracted core | met |
 | Anode crossing to quench switch on | 3 ns | 1.86 | 2.10 (ss_cold) | extracted core | met |
-| Anode crossing to quench switch on, under mismatch | 3 ns | 1.86 | 2.26 (ss_cold) | extracted core | met |
+| Anode crossing to quench switch on, under mismatch | 3 ns | 1.86 | 2.25 (ss_cold) | extracted core | met |
 | Reset returns the anode to within 50 mV of ground | 5 ns | 3.16 | 3.29 (ss_cold) | extracted core | met |
 | False triggers with 200 mV, 25 MHz ripple on vdda, also under mismatch | 0 | 0 | 0 | extracted core | met |
 | Power-down current, both supplies, ff at 85 C | 1 uA | | 0.026 (ff_hot) | extracted core | met |
 | Armed current, both supplies, counter idle | 300 uA | 240 | | extracted core | met |
 | Bias generator start-up from pd release and a supply ramp | 0 failed | 0 | 0 | extracted core | met |
-| Model hold-off against transistors, codes 30 and 63 | 1 ns | 0.033 | 0.057 (ss_cold) | model, extracted core | met |
+| Model hold-off against transistors, codes 30 and 63 | 1 ns | 0.039 | 0.063 (ss_cold) | model, extracted core | met |
 | Logic bench around the model | 0 failures | 0 | | RTL | met |
 | Reset test of the routed logic in Icarus | 0 unknown | 0 | | routed netlist | met |
 | Setup slack, slow and fast Liberty, 5% derate | at least 0 | | 0.302 | routed layout | met |
@@ -90,15 +90,15 @@ The figures below come from the CI run of `.ci/run` in a fresh clone with an emp
 | det_in low to the next synchroniser edge after a release (own row) | at least 1 ns | 2.19 | 1.48 (ss_cold) | extracted core | met |
 | The same, under mismatch (own row) | at least 1 ns | 2.17 | 1.41 (ss_cold) | extracted core | met |
 | The same at ss, 3.0 V, 85 C (own row) | at least 1 ns | | 1.35 | extracted core | met |
-| Model latency at T = 4 ns, slow corner (own row) | 10.5 ns | | 10.30 (ss_cold) | model, extracted core | met |
+| Model latency at T = 4 ns, slow corner (own row) | 10.5 ns | | 10.29 (ss_cold) | model, extracted core | met |
 | Quench gate off to reset gate on (own row) | at least 0.4 ns | 0.60 | 0.54 (ff_hot) | extracted core | met |
-| vth kick as the anode fires and resets (own row) | 20 mV | 15.6 | 18.0 (ff_hot) | extracted core | met |
-| ready after the bias has settled (own row) | at least 10 ns | 28.2 | 17.1 (ff_hot) | extracted core | met |
+| vth kick as the anode fires and resets (own row) | 20 mV | 15.6 | 18.1 (ff_hot) | extracted core | met |
+| ready after the bias has settled (own row) | at least 10 ns | 27.4 | 16.9 (ff_hot) | extracted core | met |
 | Edge photon pairs not counted a period apart (own row) | 0 | 0 | 0 | extracted core | met |
 
-The latency is L = T + t_det + t_rel, with t_det the least time from the anode crossing vth to a rising edge at the clk port that still counts the detection (the synchroniser's setup included), and t_rel from the clk edge that sets rel to the anode crossing vth on its fall. In the channel bench of the same run t_det was 1.82 ns at tt, 2.04 ns at ss_cold and 1.71 ns at ff_hot, and t_rel 3.67, 4.33 and 3.29 ns, so at T = 4 ns L was 9.48, 10.36 and 9.01 ns. The model bench gave 9.46, 10.30 and 9.00 ns. At tt the hold-offs were 13.52 to 17.40 ns at code 1, 129.55 to 133.43 ns at code 30 and 261.55 to 265.43 ns at code 63. The armed current splits into 206 uA from vdda and 33 uA from vddd; the routed logic's clock tree and port buffers added 10 uA to the logic's share. The stretch row onset to comparator output is missed on the extracted core after three recorded attempts (design note 'comparator: quench delay of the drawn core at ss_cold'), and it gates nothing. The planted faults reset_enable_on_quench_n, ls_down_output_swapped, count_clear_without_hold (auchold) and pair_finger_on_stage1 (frontend_core) were all caught.
+The latency is L = T + t_det + t_rel, with t_det the least time from the anode crossing vth to a rising edge at the clk port that still counts the detection (the synchroniser's setup included), and t_rel from the clk edge that sets rel to the anode crossing vth on its fall. In the channel bench of the same run t_det was 1.82 ns at tt, 2.04 ns at ss_cold and 1.71 ns at ff_hot, and t_rel 3.67, 4.33 and 3.29 ns, so at T = 4 ns L was 9.48, 10.36 and 9.01 ns. The model bench gave 9.46, 10.29 and 9.01 ns. At tt the hold-offs were 13.52 to 17.40 ns at code 1, 129.55 to 133.43 ns at code 30 and 261.55 to 265.44 ns at code 63. The armed current splits into 207 uA from vdda and 33 uA from vddd; the routed logic's clock tree and port buffers added 10 uA to the logic's share. The stretch row onset to comparator output is missed on the extracted core after three recorded attempts (design note 'comparator: quench delay of the drawn core at ss_cold'), and it gates nothing. The planted faults reset_enable_on_quench_n, ls_down_output_swapped, count_clear_without_hold (auchold) and pair_finger_on_stage1 (frontend_core) were all caught.
 
-CI missed its 30 minute aim. auchold's spec group took 36 min 16 s and its faults group 5 min 2 s. The routed netlist has about half as many cells again as the synthesised one, and every channel-level bench (channel, release, powerdown, wakeup, armed, model) simulates it in kit transistors, with the model bench and its fault added on top. Two attempts to shorten it are in the design note on CI time; the item stands in signoff/pending. The block benches also ran once at the crossings of the specification's ranges, recorded in doc/crossings.rst (before the routed logic). `make linearity` at 18a94a6 recorded the model's hold-off against code, in the datasheet.
+CI took 25 min 43 s: auchold's spec group 22 min 1 s and its faults group 1 min 58 s. It had taken 43 min 26 s at e21e3a7, after the routed logic came into every channel-level bench and the model bench and its fault were added. Device bypass in the solver, the power-down deck's saving run at its 0.1 ns step, the channel's runs started from a seeded operating point of the woken channel, the model bench's channel runs started before its replay of the sampling instant, and the channel's shares in three lanes brought it down; each step and what it moved is in the design note on CI time. The block benches also ran once at the crossings of the specification's ranges, recorded in doc/crossings.rst (before the routed logic). `make linearity` at 18a94a6 recorded the model's hold-off against code, in the datasheet.
 
 Every item that is not met or not built yet stands in signoff/pending with its reason, and CI prints that list.
 
