@@ -85,7 +85,6 @@ proc channel_run::check {folder name output} {
 proc channel_run::run_lanes {runs lanes} {
     variable pool
     set pool [dict create waiting $runs running 0 failures {}]
-    set started 0
     while {1} {
         while {[dict get $pool running] < $lanes && [llength [dict get $pool waiting]]} {
             set waiting [dict get $pool waiting]
@@ -169,23 +168,30 @@ proc channel_run::wake {root folder codes} {
             ".include [file join $root benches channel.sp]" \
             ".include [file join $root benches channel_wake.sp]"]
         puts "channel_run: waking the channel at code $code in $run"
-        lappend runs $code $run [start $run]
+        lappend runs "wake-up at code $code" $run
     }
-    set failures {}
-    foreach {code run pipe} $runs {
-        if {[catch {close $pipe} message]} {
-            lappend failures "code $code: ngspice failed in the wake-up run: $message"
-        }
-    }
+    set failures [run_lanes $runs [llength $codes]]
     if {[llength $failures]} {
         error [join $failures "\n"]
     }
     set seeds [dict create]
-    foreach {code run pipe} $runs {
+    foreach code $codes {
+        set run [file join $folder wake_$code]
         check $run "wake-up at code $code" wake.raw
         dict set seeds $code [check_seed $root $run $code [waveform::last_point [file join $run wake.raw]]]
     }
     return $seeds
+}
+
+# Tell whether a node is one that the woken runs seed.
+proc channel_run::seeded_node {node} {
+    variable seeded
+    foreach pattern $seeded {
+        if {[string match $pattern $node]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Write the .nodeset lines of a wake-up run's end into its folder, then solve the operating point
@@ -194,19 +200,15 @@ proc channel_run::wake {root folder codes} {
 # inside the kit's cells (named with #) are not judged: a node between two off transistors
 # settles by leakage in the operating point and drives no gate. Returns the seed file.
 proc channel_run::check_seed {root folder code woken} {
-    variable seeded
     variable wake
     set seed [file join $folder seed.sp]
     set handle [open $seed w]
     puts $handle "* Seeds of the channel's woken runs at code $code: node voltages of the wake-up run at\n* [format %.0f [expr {$wake * 1e9}]] ns, written by scripts/channel_run.tcl"
     set count 0
     dict for {node value} $woken {
-        foreach pattern $seeded {
-            if {[string match $pattern $node]} {
-                puts $handle ".nodeset v($node)=$value"
-                incr count
-                break
-            }
+        if {[seeded_node $node]} {
+            puts $handle ".nodeset v($node)=$value"
+            incr count
         }
     }
     close $handle
@@ -232,10 +234,7 @@ proc channel_run::check_seed {root folder code woken} {
     set largest 0.0
     set worst ""
     dict for {node value} $woken {
-        if {[string first # $node] >= 0 || ![dict exists $solved $node]} {
-            continue
-        }
-        if {[lsearch -exact [lmap pattern $seeded {string match $pattern $node}] 1] < 0} {
+        if {[string first # $node] >= 0 || ![dict exists $solved $node] || ![seeded_node $node]} {
             continue
         }
         set now [dict get $solved $node]
