@@ -98,7 +98,7 @@ The figures below come from the CI run of `.ci/run` in a fresh clone with an emp
 
 The latency is L = T + t_det + t_rel, with t_det the least time from the anode crossing vth to a rising edge at the clk port that still counts the detection (the synchroniser's setup included), and t_rel from the clk edge that sets rel to the anode crossing vth on its fall. In the channel bench of the same run t_det was 1.82 ns at tt, 2.04 ns at ss_cold and 1.71 ns at ff_hot, and t_rel 3.67, 4.33 and 3.29 ns, so at T = 4 ns L was 9.48, 10.36 and 9.01 ns. The model bench gave 9.46, 10.29 and 9.01 ns. At tt the hold-offs were 13.52 to 17.40 ns at code 1, 129.55 to 133.43 ns at code 30 and 261.55 to 265.44 ns at code 63. The armed current splits into 207 uA from vdda and 33 uA from vddd; the routed logic's clock tree and port buffers added 10 uA to the logic's share. The stretch row onset to comparator output is missed on the extracted core after three recorded attempts (design note 'comparator: quench delay of the drawn core at ss_cold'), and it gates nothing. The planted faults reset_enable_on_quench_n, ls_down_output_swapped, count_clear_without_hold (auchold) and pair_finger_on_stage1 (frontend_core) were all caught.
 
-CI took 25 min 43 s: auchold's spec group 22 min 1 s and its faults group 1 min 58 s. It had taken 43 min 26 s at e21e3a7, after the routed logic came into every channel-level bench and the model bench and its fault were added. Device bypass in the solver, the power-down deck's saving run at its 0.1 ns step, the channel's runs started from a seeded operating point of the woken channel, the model bench's channel runs started before its replay of the sampling instant, and the channel's shares in three lanes brought it down; each step and what it moved is in the design note on CI time. The block benches also ran once at the crossings of the specification's ranges, recorded in doc/crossings.rst (before the routed logic). `make linearity` at 18a94a6 recorded the model's hold-off against code, in the datasheet.
+CI took 25 min 43 s: auchold's spec group 22 min 1 s and its faults group 1 min 58 s. It had taken 43 min 26 s at e21e3a7, after the routed logic came into every channel-level bench and the model bench and its fault were added. Device bypass in the solver, the power-down deck's saving run at its 0.1 ns step, the channel's runs started from a seeded operating point of the woken channel, the model bench's channel runs started before its replay of the sampling instant, and the channel's shares in three lanes brought it down; each step and what it moved is in the design note on CI time. A later CI run at e7245e4, after a refactor of the channel bench's script, gave the same values in 27 min 40 s (spec group 23 min 59 s), so the whole run varies by some minutes between runs. The block benches also ran once at the crossings of the specification's ranges, recorded in doc/crossings.rst (before the routed logic). `make linearity` at 18a94a6 recorded the model's hold-off against code, in the datasheet.
 
 Every item that is not met or not built yet stands in signoff/pending with its reason, and CI prints that list.
 

@@ -27,3 +27,5 @@ At ss_cold one share then failed a cycle: the photon right after the reset was j
 The CI run at 9aa9a2d took 31 min 35 s: the spec group 25 min 18 s, the faults group 4 min 6 s. The faults group waited on the model bench at ss_cold, whose two replays of the sampling instant (26 s and 45 s) stood between the calibration and the channel runs. The model bench now places its photon from the calibration's first placement of the instant (det_in the flop's guessed 0.2 ns setup ahead of its clock edge), starts the channel runs at once and measures the instant meanwhile; it fails if the photon lands under 1 ns from the measured instant (design review R8), and at ss_cold it landed 1.97 ns from it, with the same latency, 10.295 ns, and a hold-off error of 0.063 ns. The bench took 123 s alone at ss_cold. In that CI run the three channel corners also ran all 33 of their shares at once beside five other benches, some 38 ngspice processes of about 0.7 GB each on 8 cores and 23 GB; each corner now runs its shares in three lanes, longest first. Alone at tt the channel bench then takes longer (706 s in two lanes, against 369 s) for the same processor time (1252 s against 1192 s); whether the lanes also shorten the whole CI run is measured by the next CI run only.
 
 The CI run at 1967ed2 took 25 min 43 s (spec group 22 min 1 s, faults group 1 min 58 s), SIGNOFF PASS for both configurations. Its figures differ from those at e21e3a7 by the amounts above: the model's hold-off error at ss_cold 0.063 ns (0.057 ns), its latency there 10.295 ns (10.298 ns), the quench delay under mismatch 2.254 ns (2.26 ns). How much of the 5 min 52 s gained over the run at 9aa9a2d came from the lanes and how much from the model bench's order was not measured apart; the faults group alone went from 4 min 6 s to 1 min 58 s.
+
+A later CI run at e7245e4, whose only change to code let the wake-up runs go through the lanes' pool, gave the same values in every row in 27 min 40 s (spec group 23 min 59 s, faults group 1 min 55 s), SIGNOFF PASS for both configurations: the whole run varies by about two minutes from one run to the next.
