@@ -60,7 +60,7 @@ Hold pd high while the supplies come up. pd stops the clock at the macro input, 
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` in a fresh clone with an empty HOME at commit 1967ed2 on 2026-12-24 (signoff 1.6c, `signoff run signoff/frontend_core.toml` and `signoff run signoff/auchold.toml` inside `make test`). Both verdicts were SIGNOFF PASS. The whole CI run took 25 min 43 s of wall time on 8 cores, under the 30 minute aim (see below). In every bench comparator and anode_switches are simulated from their extraction (capacitance only), the other analog blocks from their schematics with estimated wire loads, and the logic as the routed netlist of the OpenROAD flow in kit transistors. signoff's table calls such a row "met on the schematic", because part of its deck is not drawn yet, and the Netlist column says "extracted core". The typical column is tt, 3.3 V, 1.80 V, 27 C. The worst column is the worst over tt, ss_cold and ff_hot, and under mismatch over 30, 20 or 10 seeded samples at each of them. The datasheet's table of characteristics is generated from the same run.
+The figures below come from the CI run of `.ci/run` in a fresh clone with an empty HOME at commit 1967ed2 on 2026-12-24 (signoff 1.6c, `signoff run signoff/frontend_core.toml` and `signoff run signoff/auchold.toml` inside `make test`). Both verdicts were SIGNOFF PASS. The whole CI run took 25 min 43 s of wall time on 8 cores, under the 30 minute aim (see below). In every bench comparator and anode_switches are simulated from their extraction (capacitance only), the other analog blocks from their schematics with estimated wire loads, and the logic as the routed netlist of the OpenROAD flow in the kit's cell netlists, which carry no layout or routing parasitics. With the cells' own parasitics the logic is slower and draws more from vddd: the release margin at ss, 3.0 V, 85 C then falls below the 1 ns of its row, and the vddd share of the armed current is higher. signoff's table calls such a row "met on the schematic", because part of its deck is not drawn yet, and the Netlist column says "extracted core". The typical column is tt, 3.3 V, 1.80 V, 27 C. The worst column is the worst over tt, ss_cold and ff_hot, and under mismatch over 30, 20 or 10 seeded samples at each of them. The reset time runs from rel rising at the analog front end until the anode enters and stays within 50 mV of ground. Counted from the clk edge that raises rel it is longer by the logic's clock-to-rel delay, and exceeds 5 ns at the slow corners. The datasheet's table of characteristics is generated from the same run.
 
 | Row | Limit | Typical | Worst | Netlist | Status |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The figures below come from the CI run of `.ci/run` in a fresh clone with an emp
 | ready after the bias has settled (own row) | at least 10 ns | 27.4 | 16.9 (ff_hot) | extracted core | met |
 | Edge photon pairs not counted a period apart (own row) | 0 | 0 | 0 | extracted core | met |
 
-The latency is L = T + t_det + t_rel, with t_det the least time from the anode crossing vth to a rising edge at the clk port that still counts the detection (the synchroniser's setup included), and t_rel from the clk edge that sets rel to the anode crossing vth on its fall. In the channel bench of the same run t_det was 1.82 ns at tt, 2.04 ns at ss_cold and 1.71 ns at ff_hot, and t_rel 3.67, 4.33 and 3.29 ns, so at T = 4 ns L was 9.48, 10.36 and 9.01 ns. The model bench gave 9.46, 10.29 and 9.01 ns. At tt the hold-offs were 13.52 to 17.40 ns at code 1, 129.55 to 133.43 ns at code 30 and 261.55 to 265.44 ns at code 63. The armed current splits into 207 uA from vdda and 33 uA from vddd; the routed logic's clock tree and port buffers added 10 uA to the logic's share. The stretch row onset to comparator output is missed on the extracted core after three recorded attempts (design note 'comparator: quench delay of the drawn core at ss_cold'), and it gates nothing. The planted faults reset_enable_on_quench_n, ls_down_output_swapped, count_clear_without_hold (auchold) and pair_finger_on_stage1 (frontend_core) were all caught.
+The latency is L = T + t_det + t_rel, with t_det the least time from the anode crossing vth to a rising edge at the clk port that still counts the detection (the synchroniser's setup included), and t_rel from the clk edge that sets rel to the anode crossing vth on its fall. In the channel bench of the same run t_det was 1.82 ns at tt, 2.04 ns at ss_cold and 1.71 ns at ff_hot, and t_rel 3.67, 4.33 and 3.29 ns, so at T = 4 ns L was 9.48, 10.36 and 9.01 ns. The model bench gave 9.46, 10.29 and 9.01 ns. At tt the hold-offs were 13.52 to 17.40 ns at code 1, 129.55 to 133.43 ns at code 30 and 261.55 to 265.44 ns at code 63. The armed current splits into 207 uA from vdda and 33 uA from vddd, with the kit's cell netlists, which carry no layout parasitics; the routed logic's clock tree and port buffers added 10 uA to the logic's share. The stretch row onset to comparator output is missed on the extracted core after three recorded attempts (design note 'comparator: quench delay of the drawn core at ss_cold'), and it gates nothing. The planted faults reset_enable_on_quench_n, ls_down_output_swapped, count_clear_without_hold (auchold) and pair_finger_on_stage1 (frontend_core) were all caught.
 
 CI took 25 min 43 s: auchold's spec group 22 min 1 s and its faults group 1 min 58 s. It had taken 43 min 26 s at e21e3a7, after the routed logic came into every channel-level bench and the model bench and its fault were added. Device bypass in the solver, the power-down deck's saving run at its 0.1 ns step, the channel's runs started from a seeded operating point of the woken channel, the model bench's channel runs started before its replay of the sampling instant, and the channel's shares in three lanes brought it down; each step and what it moved is in the design note on CI time. A later CI run at e7245e4, after a refactor of the channel bench's script, gave the same values in 27 min 40 s (spec group 23 min 59 s), so the whole run varies by some minutes between runs. The block benches also ran once at the crossings of the specification's ranges, recorded in doc/crossings.rst (before the routed logic). `make linearity` at 18a94a6 recorded the model's hold-off against code, in the datasheet.
 
