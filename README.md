@@ -60,7 +60,7 @@ Hold pd high while the supplies come up. pd stops the clock at the macro input, 
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` in a fresh clone with an empty HOME at commit 1967ed2 on 2026-12-24 (signoff 1.6c, `signoff run signoff/frontend_core.toml` and `signoff run signoff/auchold.toml` inside `make test`). Both verdicts were SIGNOFF PASS. The whole CI run took 25 min 43 s of wall time on 8 cores, under the 30 minute aim (see below). In every bench comparator and anode_switches are simulated from their extraction (capacitance only), the other analog blocks from their schematics with estimated wire loads, and the logic as the routed netlist of the OpenROAD flow in the kit's cell netlists, which carry no layout or routing parasitics. With the cells' own parasitics the logic is slower and draws more from vddd: the release margin at ss, 3.0 V, 85 C then falls below the 1 ns of its row, and the vddd share of the armed current is higher. signoff's table calls such a row "met on the schematic", because part of its deck is not drawn yet, and the Netlist column says "extracted core". The typical column is tt, 3.3 V, 1.80 V, 27 C. The worst column is the worst over tt, ss_cold and ff_hot, and under mismatch over 30, 20 or 10 seeded samples at each of them. The reset time runs from rel rising at the analog front end until the anode enters and stays within 50 mV of ground. Counted from the clk edge that raises rel it is longer by the logic's clock-to-rel delay, and exceeds 5 ns at the slow corners. The datasheet's table of characteristics is generated from the same run.
+The figures below come from the CI run of `.ci/run` in a fresh clone with an empty HOME at commit 1967ed2 on 2026-12-24 (signoff 1.6c, `signoff run signoff/frontend_core.toml` and `signoff run signoff/auchold.toml` inside `make test`). Both verdicts were SIGNOFF PASS. The whole CI run took 25 min 43 s of wall time on 8 cores, under the 30 minute aim (see below). In every bench comparator and anode_switches are simulated from their extraction (capacitance only), the other analog blocks from their schematics with estimated wire loads, and the logic as the routed netlist of the OpenROAD flow in the kit's cell netlists, which carry no layout or routing parasitics. With the cells' own parasitics the logic is slower and draws more from vddd: the release margin (det_in low to the next synchroniser edge after a release) at ss, 3.0 V, 85 C then falls below the 1 ns of its row, and the vddd share of the armed current is higher. signoff's table calls such a row "met on the schematic", because part of its deck is not drawn yet, and the Netlist column says "extracted core". The typical column is tt, 3.3 V, 1.80 V, 27 C. The worst column is the worst over tt, ss_cold and ff_hot, and under mismatch over 30, 20 or 10 seeded samples at each of them. The reset time runs from rel rising at the analog front end until the anode enters and stays within 50 mV of ground. Counted from the clk edge that raises rel it is longer by the logic's clock-to-rel delay, and exceeds 5 ns at the slow corners. The datasheet's table of characteristics is generated from the same run.
 
 | Row | Limit | Typical | Worst | Netlist | Status |
 |---|---|---|---|---|---|
